@@ -15,7 +15,8 @@ netlist: $(NETLISTS)
 # Each leaf is netlisted alone. A child that is its own leaf (the level
 # shifter inside hbridge) is cut from the parent's file, because signoff
 # supplies every listed cell once. The symbol's pin order must equal the
-# netlist's, or a parent would wire the child wrongly.
+# netlist's, or a parent would wire the child wrongly. Every res_high_po
+# is at least 1.41 um wide, because narrower ones move beyond the trim range.
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -25,6 +26,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	rm -f $@.full
 	grep -q '^\.subckt $* ' $@
 	tclsh cells/pin_order.tcl cells/$*.sym $@
+	tclsh cells/resistor_width.tcl $@ > /dev/null
 
 # Symbols are generated from the schematics' pins
 symbols:

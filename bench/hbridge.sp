@@ -1,0 +1,120 @@
+* H-bridge and level shifters, one scaled biphasic pulse at 700 uA
+
+* supplies
+Vdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 0.5
+Cvdd vdd 0 100n
+Vdd_meas vdd vdd_dut 0
+
+* storage capacitor with its charger left connected through 100 ohm
+Vcharger charger 0 {vcs}
+Rcharger charger cs 100
+Cs cs 0 0.1u
+Resr cs cs_force 0.35
+Vvcs_meas cs_force vcs 0
+
+* electrode: EB - C_DL - R_S - EA
+Cdl eb ndl 50n
+Rs ndl el_meas 2k
+Vel_meas el_meas ea 0
+
+* sink: a bench current source into a g5v0d10v5 mirror stands in for sink_array.
+* The mirror collapses SINK to VSS while the bridge is open, as the array does.
+Isink_ref sink_bias_sup sink_gate 70u
+Vsink_bias sink_bias_sup 0 3.3
+XMsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+XMsink_out sink sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=100 nf=1
++ ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+Csink_array sink 0 1p
+
+* controls: SHORT opens at 2 us, CATH 35 us, 10 us interphase, ANOD 35 us, one cycle off, SHORT
+Vcath cath_src 0 pwl(0 0 2.1u 0 2.102u {vdd} 37.1u {vdd} 37.102u 0)
+Vanod anod_src 0 pwl(0 0 47.1u 0 47.102u {vdd} 82.1u {vdd} 82.102u 0)
+Vshort short_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 82.2u 0 82.202u {vdd})
+Rcath cath_src cath_pad 100
+Ranod anod_src anod_pad 100
+Rshort short_src short_pad 100
+Xbuf_cath cath_pad 0 0 vdd vdd cath sky130_fd_sc_hd__buf_2
+Xbuf_anod anod_pad 0 0 vdd vdd anod sky130_fd_sc_hd__buf_2
+Xbuf_short short_pad 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
+
+Xdut vcs vdd_dut 0 cath anod short ea eb sink hbridge
+
+* thresholds as vectors for the control block
+Vhalf_vdd half_vdd 0 {vdd/2}
+Vhalf_vcs half_vcs 0 {vcs/2}
+
+.control
+save v(cath) v(anod) v(short) v(vcs) v(ea) v(eb) v(sink) v(half_vdd) v(half_vcs)
++ v(xdut.gpa) v(xdut.gpb) v(xdut.gna) v(xdut.gnb) v(xdut.gs)
++ i(vvcs_meas) i(vdd_meas) i(vel_meas)
+tran 1n 92.2u 0 20n
+
+let lo = v(half_vdd)[0]
+let hi = v(half_vcs)[0]
+
+* power-down current, both rails, before the pulse
+let i_supply = i(vvcs_meas) + i(vdd_meas)
+meas tran i_pd avg i_supply from=1u to=1.9u
+
+* own current while a phase runs, both rails
+let i_own = i(vvcs_meas) - abs(i(vel_meas)) + i(vdd_meas)
+meas tran i_phase avg i_own from=20u to=35u
+
+* switch resistance at the end of each phase
+let drop_pa = v(vcs) - v(ea)
+let drop_pb = v(vcs) - v(eb)
+let drop_na = v(ea) - v(sink)
+let drop_nb = v(eb) - v(sink)
+meas tran i_cath find i(vel_meas) at=37.05u
+meas tran v_pb find drop_pb at=37.05u
+meas tran v_na find drop_na at=37.05u
+meas tran i_anod find i(vel_meas) at=82.05u
+meas tran v_pa find drop_pa at=82.05u
+meas tran v_nb find drop_nb at=82.05u
+let r_pb = v_pb / abs(i_cath)
+let r_na = v_na / abs(i_cath)
+let r_pa = v_pa / abs(i_anod)
+let r_nb = v_nb / abs(i_anod)
+compose r_all values $&r_pb $&r_na $&r_pa $&r_nb
+let ron_max_ohm = vecmax(r_all)
+
+* shifter delay, pin at VDD/2 to switch gate at VCS/2
+meas tran d_na_on trig v(cath) val=$&lo rise=1 targ v(xdut.gna) val=$&hi rise=1
+meas tran d_pb_on trig v(cath) val=$&lo rise=1 targ v(xdut.gpb) val=$&hi fall=1
+meas tran d_na_off trig v(cath) val=$&lo fall=1 targ v(xdut.gna) val=$&hi fall=1
+meas tran d_pb_off trig v(cath) val=$&lo fall=1 targ v(xdut.gpb) val=$&hi rise=1
+meas tran d_nb_on trig v(anod) val=$&lo rise=1 targ v(xdut.gnb) val=$&hi rise=1
+meas tran d_pa_on trig v(anod) val=$&lo rise=1 targ v(xdut.gpa) val=$&hi fall=1
+meas tran d_nb_off trig v(anod) val=$&lo fall=1 targ v(xdut.gnb) val=$&hi fall=1
+meas tran d_pa_off trig v(anod) val=$&lo fall=1 targ v(xdut.gpa) val=$&hi rise=1
+compose d_all values $&d_na_on $&d_pb_on $&d_nb_on $&d_pa_on
++ $&d_na_off $&d_pb_off $&d_nb_off $&d_pa_off
+let t_ls_ns = 1e9 * vecmax(d_all)
+
+* VCS current that does not pass through the electrode
+let i_extra = i(vvcs_meas) - abs(i(vel_meas))
+meas tran i_extra_peak max i_extra from=1.9u to=92.2u
+let i_vcs_peak_ma = 1e3 * i_extra_peak
+
+* gate-source voltage, the source taken as the terminal that acts as one
+let gs_pa = vecmax(abs(max(v(vcs), v(ea)) - v(xdut.gpa)))
+let gs_pb = vecmax(abs(max(v(vcs), v(eb)) - v(xdut.gpb)))
+let gs_na = vecmax(abs(v(xdut.gna) - min(v(ea), v(sink))))
+let gs_nb = vecmax(abs(v(xdut.gnb) - min(v(eb), v(sink))))
+let gs_sa = vecmax(abs(v(xdut.gs) - min(v(ea), 0)))
+let gs_sb = vecmax(abs(v(xdut.gs) - min(v(eb), 0)))
+compose gs_all values $&gs_pa $&gs_pb $&gs_na $&gs_nb $&gs_sa $&gs_sb
+let v_gs_max = vecmax(gs_all)
+
+meas tran sink_min_v min v(sink) from=4u to=37.05u
+
+let i_stim_ua = 1e6 * abs(i_cath)
+let i_pd_na = 1e9 * abs(i_pd)
+let i_phase_ua = 1e6 * abs(i_phase)
+print ron_max_ohm t_ls_ns i_vcs_peak_ma v_gs_max sink_min_v i_stim_ua i_pd_na i_phase_ua
+print r_pb r_na r_pa r_nb
+.endc
+
+.end

@@ -1,0 +1,178 @@
+* Raivel whole circuit, two scaled biphasic pulses at full scale, the second judged
+
+* supplies and reference
+Vdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 0.5
+Cvdd vdd 0 100n
+Vref vref_src 0 0.6
+Rvref vref_src vref 1k
+Cvref vref 0 10p
+
+* storage capacitor, ESR and bond wires; VCSS taps the capacitor apart from the force path
+Cs cs 0 0.1u
+Resr cs cs_force 0.05
+Rbond_force cs_force vcs_meas 0.3
+Vvcs_meas vcs_meas vcs 0
+Rbond_sense cs vcss 0.3
+
+* bench charger, cut by CHG_EN through a 200 ns delay
+Vcharger charger 0 {vcs}
+Rcharger charger charger_sw 5
+Scharger charger_sw cs charge_ctl 0 charger_switch
+.model charger_switch sw vt={vdd/2} vh=0.05 ron=1 roff=1e10
+Rcharge_delay chg_en charge_ctl 10k
+Ccharge_delay charge_ctl 0 20p
+
+* electrode: EB - C_DL - R_S - EA
+Cdl eb ndl 50n
+Rs ndl ea 2k
+
+* clock, 10 MHz with 2 ns edges from a 50 ohm source
+Vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+Rclk clk_src clk_pad 50
+Xclk_buf clk_pad 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+
+* SoC controls: reset released at 0.5 us, FIRE at 2 us and 157 us
+Vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Rrst rst_src rst_pad 100
+Vfire fire_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
++ 157u 0 157.002u {vdd} 158u {vdd} 158.002u 0)
+Rfire fire_src fire_pad 100
+
+* settings: CODE 63, TCATH 350, TWAKE 200, TRIM 16
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Rtrim4 hi trim4 1k
+Rtrim3 lo trim3 1k
+Rtrim2 lo trim2 1k
+Rtrim1 lo trim1 1k
+Rtrim0 lo trim0 1k
+
+* sequencer in Icarus
+aclk_in [clk_pad rst_pad fire_pad] [d_clk d_rst_n d_fire] logic_in
+acmp_in [cmp] [d_cmp] logic_in
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+aset_in [hi hi hi hi hi hi hi lo hi lo hi hi hi hi lo hi hi lo lo hi lo lo lo]
++ [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
++ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic_in
+aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
++ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_cmp]
++ [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
++ d_chg_en d_busy d_tout] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/raivel_seq.vvp"]
+aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
++ d_chg_en d_busy d_tout]
++ [s_en s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_cath s_anod s_short s_rst s_sample s_cmp_en
++ s_chg_en busy tout] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
+
+* output buffers of the sequencer
+Xbuf_en s_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
+Xbuf_b5 s_b5 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+Xbuf_b4 s_b4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+Xbuf_b3 s_b3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+Xbuf_b2 s_b2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xbuf_b1 s_b1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xbuf_b0 s_b0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+Xbuf_cath s_cath 0 0 vdd vdd cath sky130_fd_sc_hd__buf_2
+Xbuf_anod s_anod 0 0 vdd vdd anod sky130_fd_sc_hd__buf_2
+Xbuf_short s_short 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
+Xbuf_rst s_rst 0 0 vdd vdd mon_rst sky130_fd_sc_hd__buf_2
+Xbuf_sample s_sample 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+Xbuf_cmp_en s_cmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+Xbuf_chg_en s_chg_en 0 0 vdd vdd chg_en sky130_fd_sc_hd__buf_2
+
+* device under test
+Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
++ en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
+.include $ROOT/spice/raivel.spice
+
+.control
+set num_threads=1
+save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_meas)
++ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout)
+tran 10n 270u
+
+let vdl = v(ndl) - v(eb)
+let i_el = (v(ndl) - v(ea)) / 2k
+let i_vcs = abs(i(vvcs_meas))
+let vth = 0.5 * v(vdd_src)[0]
+
+* phase edges of both pulses, from the buffered controls
+meas tran t_c1 when v(cath)=$&vth td=1u rise=1
+meas tran t_a1 when v(anod)=$&vth td=1u rise=1
+meas tran t_s1 when v(short)=$&vth td=1u rise=1
+meas tran t_o2 when v(short)=$&vth td=1u fall=2
+meas tran t_c2 when v(cath)=$&vth td=1u rise=2
+meas tran t_cf2 when v(cath)=$&vth td=1u fall=2
+meas tran t_a2 when v(anod)=$&vth td=1u rise=2
+meas tran t_af2 when v(anod)=$&vth td=1u fall=2
+meas tran t_s2 when v(short)=$&vth td=1u rise=2
+
+* C_DL before each cathodic phase and before each short
+let t_end1 = t_s1 - 10n
+let t_end2 = t_s2 - 10n
+meas tran vdl_c1 find vdl at=$&t_c1
+meas tran vdl_e1 find vdl at=$&t_end1
+meas tran vdl_c2 find vdl at=$&t_c2
+meas tran vdl_e2 find vdl at=$&t_end2
+
+* charge of each phase of the second pulse
+meas tran i_cath avg i_el from=$&t_c2 to=$&t_cf2
+meas tran q_cath integ i_el from=$&t_c2 to=$&t_a2
+meas tran q_anod integ i_el from=$&t_a2 to=$&t_end2
+
+* VCS current around each edge of the second pulse
+let w0 = t_o2 - 100n
+let w1 = t_o2 + 1u
+meas tran ip_open max i_vcs from=$&w0 to=$&w1
+let w0 = t_c2 - 100n
+let w1 = t_c2 + 1u
+meas tran ip_cath_on max i_vcs from=$&w0 to=$&w1
+let w0 = t_cf2 - 100n
+let w1 = t_cf2 + 1u
+meas tran ip_cath_off max i_vcs from=$&w0 to=$&w1
+let w0 = t_a2 - 100n
+let w1 = t_a2 + 1u
+meas tran ip_anod_on max i_vcs from=$&w0 to=$&w1
+let w0 = t_af2 - 100n
+let w1 = t_af2 + 1u
+meas tran ip_anod_off max i_vcs from=$&w0 to=$&w1
+let w0 = t_s2 - 100n
+let w1 = t_s2 + 1u
+meas tran ip_short max i_vcs from=$&w0 to=$&w1
+
+* figures
+let residual_mv = abs(vdl_e2 - vdl_c2) * 1000
+let residual_signed_mv = (vdl_e2 - vdl_c2) * 1000
+let residual_first_mv = (vdl_e1 - vdl_c1) * 1000
+let vdl_gap_mv = vdl_c2 * 1000
+let i_cath_ua = i_cath * 1e6
+let charge_ratio = -q_anod / q_cath
+let t_cath_us = (t_cf2 - t_c2) * 1e6
+let t_anod_us = (t_af2 - t_a2) * 1e6
+let i_vcs_peak = ip_open
+if ip_cath_on > i_vcs_peak
+  let i_vcs_peak = ip_cath_on
+end
+if ip_cath_off > i_vcs_peak
+  let i_vcs_peak = ip_cath_off
+end
+if ip_anod_on > i_vcs_peak
+  let i_vcs_peak = ip_anod_on
+end
+if ip_anod_off > i_vcs_peak
+  let i_vcs_peak = ip_anod_off
+end
+if ip_short > i_vcs_peak
+  let i_vcs_peak = ip_short
+end
+let i_vcs_peak_ma = i_vcs_peak * 1000
+meas tran tout_end find v(tout) at=$&t_end2
+let timeout = tout_end > vth
+print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
+print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
+print i_vcs_peak_ma
+.endc
+.end

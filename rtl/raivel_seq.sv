@@ -1,0 +1,258 @@
+// Raivel pulse sequencer. A FIRE edge wakes the analog blocks, runs a
+// cathodic phase of TCATH cycles, samples the monitor, and runs the anodic
+// phase until the comparator reports that the anodic droop has matched the
+// cathodic one (or a timeout of 1.25 x TCATH). The electrode short is held
+// whenever no phase is running, including reset.
+`timescale 1ns / 1ps
+
+module raivel_seq (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       FIRE,
+    input  logic [5:0] CODE,
+    input  logic [8:0] TCATH,
+    input  logic [7:0] TWAKE,
+    input  logic       CMP,
+    output logic       EN,
+    output logic [5:0] B,
+    output logic       CATH,
+    output logic       ANOD,
+    output logic       SHORT,
+    output logic       RST,
+    output logic       SAMPLE,
+    output logic       CMP_EN,
+    output logic       CHG_EN,
+    output logic       BUSY,
+    output logic       TOUT
+);
+
+  localparam int unsigned TCATH_MAX   = 400;
+  localparam int unsigned TWAKE_MIN   = 3;
+  localparam int unsigned INTER_LEN   = 100;
+  localparam int unsigned SHORT_LEN   = 100;
+  localparam int unsigned SAMPLE_ON   = 1;
+  localparam int unsigned SAMPLE_OFF  = 5;
+  localparam int unsigned RESET_AT    = 6;
+  localparam int unsigned CMP_EN_AT   = 10;
+
+  typedef enum logic [2:0] {
+    IDLE, WAKE, CATHODIC, INTER, ANODIC, BRIDGE_OFF, SHORTING
+  } state_t;
+
+  state_t      state;
+  logic [9:0]  count;
+  logic [5:0]  code_q;
+  logic [8:0]  tcath_q;
+  logic [7:0]  twake_q;
+  logic [9:0]  timeout_q;
+
+  // reset: asserted at once, released on a clock edge
+  logic [1:0] reset_sync;
+  logic       rst_n;
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  // FIRE synchroniser and edge
+  logic [2:0] fire_sync;
+  logic       fire_edge;
+
+  always_ff @(posedge CLK or negedge rst_n)
+    if (!rst_n) fire_sync <= 3'b000;
+    else        fire_sync <= {fire_sync[1:0], FIRE};
+
+  assign fire_edge = fire_sync[1] & ~fire_sync[2];
+
+  // comparator decision
+  // CMP comes from a latch clocked by CLK, so it is read on the falling edge
+  // after the strobe with no synchroniser. A decision counts only when its
+  // strobe came after the anodic bridge was on, which shuts out any level
+  // left from the previous pulse.
+  logic armed;
+  logic decision;
+
+  always_ff @(posedge CLK or negedge rst_n)
+    if (!rst_n) armed <= 1'b0;
+    else        armed <= (state == ANODIC) && ANOD;
+
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) decision <= 1'b0;
+    else        decision <= CMP && armed;
+
+  // settings held for the whole pulse
+  logic [8:0] tcath_clamped;
+  logic [7:0] twake_clamped;
+
+  assign tcath_clamped = (TCATH > 9'(TCATH_MAX)) ? 9'(TCATH_MAX) : TCATH;
+  assign twake_clamped = (TWAKE < 8'(TWAKE_MIN)) ? 8'(TWAKE_MIN) : TWAKE;
+
+  // state machine
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= IDLE;
+      count     <= '0;
+      code_q    <= '0;
+      tcath_q   <= '0;
+      twake_q   <= 8'(TWAKE_MIN);
+      timeout_q <= '0;
+      TOUT      <= 1'b0;
+    end else begin
+      count <= count + 10'd1;
+
+      case (state)
+        IDLE:
+          if (fire_edge) begin
+            state     <= WAKE;
+            count     <= '0;
+            code_q    <= CODE;
+            tcath_q   <= tcath_clamped;
+            twake_q   <= twake_clamped;
+            timeout_q <= 10'(tcath_clamped) + 10'(tcath_clamped >> 2);
+            TOUT      <= 1'b0;
+          end
+
+        WAKE:
+          if (count == 10'(twake_q) - 10'd1) begin
+            state <= CATHODIC;
+            count <= '0;
+          end
+
+        // short open, monitor released, bridge on for TCATH cycles
+        CATHODIC:
+          if (count == 10'(tcath_q) + 10'd1) begin
+            state <= INTER;
+            count <= '0;
+          end
+
+        INTER:
+          if (count == 10'(INTER_LEN) - 10'd1) begin
+            state <= ANODIC;
+            count <= '0;
+          end
+
+        // monitor released, bridge on until the trip or the timeout
+        ANODIC:
+          if (decision) begin
+            state <= BRIDGE_OFF;
+            count <= '0;
+          end else if (count == timeout_q) begin
+            state <= BRIDGE_OFF;
+            count <= '0;
+            TOUT  <= 1'b1;
+          end
+
+        BRIDGE_OFF: begin
+          state <= SHORTING;
+          count <= '0;
+        end
+
+        SHORTING:
+          if (count == 10'(SHORT_LEN) - 10'd1) begin
+            state <= IDLE;
+            count <= '0;
+          end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // outputs, registered so that no decode glitch reaches a switch
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      EN     <= 1'b0;
+      B      <= '0;
+      CATH   <= 1'b0;
+      ANOD   <= 1'b0;
+      SHORT  <= 1'b1;
+      RST    <= 1'b1;
+      SAMPLE <= 1'b0;
+      CMP_EN <= 1'b0;
+      CHG_EN <= 1'b1;
+      BUSY   <= 1'b0;
+    end else begin
+      EN     <= 1'b0;
+      B      <= '0;
+      CATH   <= 1'b0;
+      ANOD   <= 1'b0;
+      SHORT  <= 1'b1;
+      RST    <= 1'b1;
+      SAMPLE <= 1'b0;
+      CMP_EN <= 1'b0;
+      CHG_EN <= 1'b1;
+      BUSY   <= 1'b1;
+
+      case (state)
+        IDLE: begin
+          BUSY <= fire_edge;
+          if (fire_edge) begin
+            EN <= 1'b1;
+            B  <= CODE;
+          end
+        end
+
+        // the charger is cut two cycles before the short opens
+        WAKE: begin
+          EN     <= 1'b1;
+          B      <= code_q;
+          CHG_EN <= (count + 10'd3 < 10'(twake_q));
+          if (count == 10'(twake_q) - 10'd1) begin
+            SHORT  <= 1'b0;
+            CHG_EN <= 1'b0;
+          end
+        end
+
+        CATHODIC: begin
+          EN     <= 1'b1;
+          B      <= code_q;
+          SHORT  <= 1'b0;
+          CHG_EN <= 1'b0;
+          RST    <= 1'b0;
+          CATH   <= (count >= 10'd1) && (count <= 10'(tcath_q));
+        end
+
+        // sample the held droop, reset the monitor, then arm the comparator
+        INTER: begin
+          EN     <= 1'b1;
+          B      <= code_q;
+          SHORT  <= 1'b0;
+          CHG_EN <= 1'b0;
+          SAMPLE <= (count + 10'd1 >= 10'(SAMPLE_ON)) && (count + 10'd1 < 10'(SAMPLE_OFF));
+          RST    <= (count + 10'd1 >= 10'(RESET_AT));
+          CMP_EN <= (count + 10'd1 >= 10'(CMP_EN_AT));
+          if (count == 10'(INTER_LEN) - 10'd1)
+            RST <= 1'b0;
+        end
+
+        ANODIC: begin
+          EN     <= 1'b1;
+          B      <= code_q;
+          SHORT  <= 1'b0;
+          CHG_EN <= 1'b0;
+          RST    <= 1'b0;
+          CMP_EN <= 1'b1;
+          ANOD   <= !(decision || count == timeout_q);
+        end
+
+        // one cycle with the bridge and the short both open
+        BRIDGE_OFF: begin
+          EN     <= 1'b1;
+          B      <= code_q;
+          CHG_EN <= 1'b0;
+        end
+
+        SHORTING: begin
+          EN <= 1'b0;
+          if (count == 10'(SHORT_LEN) - 10'd1)
+            BUSY <= 1'b0;
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
