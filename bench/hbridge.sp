@@ -98,7 +98,9 @@ let i_extra = i(vvcs_meas) - abs(i(vel_meas))
 meas tran i_extra_peak max i_extra from=1.9u to=92.2u
 let i_vcs_peak_ma = 1e3 * i_extra_peak
 
-* gate-source voltage, the source taken as the terminal that acts as one
+* gate-source voltage
+* We take the source as whichever channel terminal acts as one. A floating EA or EB
+* can step a few tens of mV past a rail, and the gate-drain side is rated for 10.5 V.
 let gs_pa = vecmax(abs(max(v(vcs), v(ea)) - v(xdut.gpa)))
 let gs_pb = vecmax(abs(max(v(vcs), v(eb)) - v(xdut.gpb)))
 let gs_na = vecmax(abs(v(xdut.gna) - min(v(ea), v(sink))))
@@ -114,7 +116,6 @@ let i_stim_ua = 1e6 * abs(i_cath)
 let i_pd_na = 1e9 * abs(i_pd)
 let i_phase_ua = 1e6 * abs(i_phase)
 print ron_max_ohm t_ls_ns i_vcs_peak_ma v_gs_max sink_min_v i_stim_ua i_pd_na i_phase_ua
-print r_pb r_na r_pa r_nb
 .endc
 
 .end

@@ -51,9 +51,9 @@ meas tran i_start max i_el from=0.5u to=2u
 meas tran i_lost max i_el from=25u to=40u
 meas tran i_ramp max i_el from=40u to=55u
 compose i_off values $&i_start $&i_lost $&i_ramp
-let i_lost_ua = 1e6 * vecmax(i_off)
+let i_lost_na = 1e9 * vecmax(i_off)
 let i_on_ua = 1e6 * abs(i_on)
-print i_on_ua i_lost_ua
+print i_on_ua i_lost_na
 .endc
 
 .end

@@ -34,6 +34,7 @@ C {lab_pin.sym} -230 -330 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -270 -300 0 0 {name=l14 sig_type=std_logic lab=SHORT}
 C {lab_pin.sym} -230 -270 0 1 {name=l15 sig_type=std_logic lab=SHORTB}
 C {lab_pin.sym} -230 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {minimum} -190 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -200 0 0 {name=MNS1 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -230 0 1 {name=l17 sig_type=std_logic lab=SHORTB}
 C {lab_pin.sym} -270 -200 0 0 {name=l18 sig_type=std_logic lab=SHORT}

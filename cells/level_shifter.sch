@@ -21,7 +21,7 @@ C {lab_pin.sym} -80 -570 0 1 {name=l5 sig_type=std_logic lab=INB}
 C {lab_pin.sym} -120 -540 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} -80 -510 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -540 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum, drives two gates} -40 -500 0 0 0.2 0.2 {}
+T {minimum, one gate to drive} -40 -500 0 0 0.2 0.2 {}
 T {cross-coupled core} 180 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -640 0 0 {name=MP1 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -670 0 1 {name=l9 sig_type=std_logic lab=VCS}
@@ -51,12 +51,13 @@ C {lab_pin.sym} 220 -330 0 1 {name=l25 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 180 -300 0 0 {name=l26 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -270 0 1 {name=l27 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 220 -300 0 1 {name=l28 sig_type=std_logic lab=VCS}
-T {longest binned length, about 2 uA only while IN is high} 260 -260 0 0 0.2 0.2 {}
+T {longest binned length, 1 to 2.4 uA and only while IN is high} 260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=MNK L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l29 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 180 -200 0 0 {name=l30 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -170 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -200 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {wins over MPK at VDD = 1.62 V} 260 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -200 0 0 {name=MN7 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l33 sig_type=std_logic lab=X}
 C {lab_pin.sym} 480 -200 0 0 {name=l34 sig_type=std_logic lab=IDLE}
@@ -92,6 +93,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l53 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 780 -400 0 0 {name=l54 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 820 -370 0 1 {name=l55 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 -400 0 1 {name=l56 sig_type=std_logic lab=VCS}
+T {as MP3, MN3} 860 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -300 0 0 {name=MN5 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l57 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 780 -300 0 0 {name=l58 sig_type=std_logic lab=XB}
@@ -102,8 +104,10 @@ C {lab_pin.sym} 1120 -430 0 1 {name=l61 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1080 -400 0 0 {name=l62 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 1120 -370 0 1 {name=l63 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1120 -400 0 1 {name=l64 sig_type=std_logic lab=VCS}
+T {fast turn-off} 1160 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=MN6 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l65 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1080 -300 0 0 {name=l66 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 1120 -270 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -300 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {slow turn-on keeps the VCS peak near 2 mA} 1160 -260 0 0 0.2 0.2 {}
