@@ -49,6 +49,9 @@ Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
 + en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
 .include $ROOT/spice/raivel.spice
 
+* C_IN's mid node has no DC path, so the operating point needs its voltage (EN high, inverting node at VREF)
+.ic v(xdut.xmon.cmid)={(vcs+0.6)/2}
+
 .control
 set num_threads=1
 save i(vdd_meas) i(vvcs_meas) i(vel_meas)

@@ -1,9 +1,10 @@
 * Raivel power-down current from both rails, and MiM stress with and without the core rail
 
 * macro supplies, measured apart from the logic supply
-Vdd vdd_src 0 {vdd}
+* the core rail is lost at 40 us while C_S stays charged
+Vdd vdd_src 0 pwl(0 {vdd} 40u {vdd} 50u 0)
 Vdd_meas vdd_src vdd 0
-Vdig vdig 0 {vdd}
+Vdig vdig 0 pwl(0 {vdd} 40u {vdd} 50u 0)
 Vcs vcs_src 0 {vcs}
 Vvcs_meas vcs_src vcs_pin 0
 Rbond_force vcs_pin vcs 0.3
@@ -17,7 +18,7 @@ Cdl eb ndl 500n
 Rs ndl ea 2k
 
 * idle controls through logic buffers: short held, monitor in reset, clock running
-Vhi hi 0 {vdd}
+Vhi hi 0 pwl(0 {vdd} 40u {vdd} 50u 0)
 Vlo lo 0 0
 Rtrim4 hi trim4 1k
 Rtrim3 lo trim3 1k
@@ -48,10 +49,14 @@ Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
 + en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
 .include $ROOT/spice/raivel.spice
 
+* C_IN's mid node has no DC path, so the operating point needs its voltage (inverting node at VDD)
+.ic v(xdut.xmon.cmid)={(vcs+vdd)/2}
+
 .control
 set num_threads=1
-save i(vdd_meas) i(vvcs_meas)
-tran 10n 40u
+save i(vdd_meas) i(vvcs_meas) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm) v(xdut.vout) v(xdut.vhold)
++ v(xdut.xref.cx) v(xdut.xref.cz)
+tran 10n 80u
 * twenty clock periods after 20 us of settling
 meas tran i_vdd avg i(vdd_meas) from=20u to=40u
 meas tran i_vcs avg i(vvcs_meas) from=20u to=40u
@@ -59,5 +64,32 @@ let i_pd_na = (abs(i_vdd) + abs(i_vcs)) * 1e9
 let i_vdd_na = i_vdd * 1e9
 let i_vcs_na = i_vcs * 1e9
 print i_pd_na i_vdd_na i_vcs_na
+
+* MiM stress powered down, then with the core rail gone
+let mim_cin_a = abs(v(xdut.xmon.cmid) - v(vcss))
+let mim_cin_b = abs(v(xdut.xmon.inm) - v(xdut.xmon.cmid))
+let mim_cf = abs(v(xdut.xmon.inm) - v(xdut.vout))
+let mim_ch = abs(v(xdut.vhold))
+let mim_cm = abs(v(xdut.vout))
+let mim_cc = abs(v(xdut.xref.cx) - v(xdut.xref.cz))
+let mim_pd_v = 0
+let mim_rail_off_v = 0
+foreach cap mim_cin_a mim_cin_b mim_cf mim_ch mim_cm mim_cc
+  meas tran peak_pd max $cap from=1u to=40u
+  meas tran peak_off max $cap from=40u to=80u
+  if peak_pd > mim_pd_v
+    let mim_pd_v = peak_pd
+  end
+  if peak_off > mim_rail_off_v
+    let mim_rail_off_v = peak_off
+  end
+  let peak_pd = 1e3
+  let peak_off = 1e3
+end
+let mim_max_v = mim_pd_v
+if mim_rail_off_v > mim_max_v
+  let mim_max_v = mim_rail_off_v
+end
+print mim_pd_v mim_rail_off_v mim_max_v
 .endc
 .end

@@ -1,9 +1,13 @@
 * Raivel whole circuit, two scaled biphasic pulses at full scale, the second judged
 
-* supplies and reference
+* XSPICE devices would cut trtol to 1 and double the run time
+.option xtrtol=7
+
+* supplies and reference, logic on its own rail
 Vdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 0.5
 Cvdd vdd 0 100n
+Vdig vdig 0 {vdd}
 Vref vref_src 0 0.6
 Rvref vref_src vref 1k
 Cvref vref 0 10p
@@ -30,7 +34,7 @@ Rs ndl ea 2k
 * clock, 10 MHz with 2 ns edges from a 50 ohm source
 Vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
 Rclk clk_src clk_pad 50
-Xclk_buf clk_pad 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+Xclk_buf clk_pad 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
 
 * SoC controls: reset released at 0.5 us, FIRE at 2 us and 157 us
 Vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
@@ -68,31 +72,35 @@ aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sampl
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
 
 * output buffers of the sequencer
-Xbuf_en s_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
-Xbuf_b5 s_b5 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
-Xbuf_b4 s_b4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
-Xbuf_b3 s_b3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-Xbuf_b2 s_b2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-Xbuf_b1 s_b1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-Xbuf_b0 s_b0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-Xbuf_cath s_cath 0 0 vdd vdd cath sky130_fd_sc_hd__buf_2
-Xbuf_anod s_anod 0 0 vdd vdd anod sky130_fd_sc_hd__buf_2
-Xbuf_short s_short 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
-Xbuf_rst s_rst 0 0 vdd vdd mon_rst sky130_fd_sc_hd__buf_2
-Xbuf_sample s_sample 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-Xbuf_cmp_en s_cmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-Xbuf_chg_en s_chg_en 0 0 vdd vdd chg_en sky130_fd_sc_hd__buf_2
+Xbuf_en s_en 0 0 vdig vdig en sky130_fd_sc_hd__buf_4
+Xbuf_b5 s_b5 0 0 vdig vdig b5 sky130_fd_sc_hd__buf_2
+Xbuf_b4 s_b4 0 0 vdig vdig b4 sky130_fd_sc_hd__buf_2
+Xbuf_b3 s_b3 0 0 vdig vdig b3 sky130_fd_sc_hd__buf_2
+Xbuf_b2 s_b2 0 0 vdig vdig b2 sky130_fd_sc_hd__buf_2
+Xbuf_b1 s_b1 0 0 vdig vdig b1 sky130_fd_sc_hd__buf_2
+Xbuf_b0 s_b0 0 0 vdig vdig b0 sky130_fd_sc_hd__buf_2
+Xbuf_cath s_cath 0 0 vdig vdig cath sky130_fd_sc_hd__buf_2
+Xbuf_anod s_anod 0 0 vdig vdig anod sky130_fd_sc_hd__buf_2
+Xbuf_short s_short 0 0 vdig vdig short sky130_fd_sc_hd__buf_2
+Xbuf_rst s_rst 0 0 vdig vdig mon_rst sky130_fd_sc_hd__buf_2
+Xbuf_sample s_sample 0 0 vdig vdig sample sky130_fd_sc_hd__buf_2
+Xbuf_cmp_en s_cmp_en 0 0 vdig vdig cmp_en sky130_fd_sc_hd__buf_2
+Xbuf_chg_en s_chg_en 0 0 vdig vdig chg_en sky130_fd_sc_hd__buf_2
 
 * device under test
 Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
 + en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
 .include $ROOT/spice/raivel.spice
 
+* C_IN's mid node has no DC path, so the operating point needs its voltage (EN low, inverting node at VDD)
+.ic v(xdut.xmon.cmid)={(vcs+vdd)/2}
+
 .control
 set num_threads=1
 save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_meas)
-+ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout)
-tran 10n 270u
++ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm)
++ v(xdut.xref.cx) v(xdut.xref.cz)
+tran 50n 270u
 
 let vdl = v(ndl) - v(eb)
 let i_el = (v(ndl) - v(ea)) / 2k
@@ -169,10 +177,25 @@ if ip_short > i_vcs_peak
   let i_vcs_peak = ip_short
 end
 let i_vcs_peak_ma = i_vcs_peak * 1000
+* largest voltage across any MiM capacitor
+let mim_cin_a = abs(v(xdut.xmon.cmid) - v(vcss))
+let mim_cin_b = abs(v(xdut.xmon.inm) - v(xdut.xmon.cmid))
+let mim_cf = abs(v(xdut.xmon.inm) - v(xdut.vout))
+let mim_ch = abs(v(xdut.vhold))
+let mim_cm = abs(v(xdut.vout))
+let mim_cc = abs(v(xdut.xref.cx) - v(xdut.xref.cz))
+let mim_max_v = vecmax(mim_cin_a)
+foreach cap mim_cin_b mim_cf mim_ch mim_cm mim_cc
+  let mim_peak = vecmax($cap)
+  if mim_peak > mim_max_v
+    let mim_max_v = mim_peak
+  end
+end
+
 meas tran tout_end find v(tout) at=$&t_end2
 let timeout = tout_end > vth
 print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
-print i_vcs_peak_ma
+print i_vcs_peak_ma mim_max_v
 .endc
 .end

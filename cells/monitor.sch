@@ -73,23 +73,25 @@ C {lab_pin.sym} 340 -750 0 1 {name=l37 lab=TAIL}
 C {lab_pin.sym} 300 -720 0 0 {name=l38 lab=VREF}
 C {lab_pin.sym} 340 -690 0 1 {name=l39 lab=FOLD1}
 C {lab_pin.sym} 340 -720 0 1 {name=l40 lab=TAIL}
-T {short L, PMOS threshold leaves no headroom} 360 -680 0 0 0.2 0.2 {}
+T {short L, the PMOS threshold leaves little headroom} 360 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -540 0 0 {name=MINM L=0.18 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -570 0 1 {name=l41 lab=TAIL}
 C {lab_pin.sym} 300 -540 0 0 {name=l42 lab=INM}
 C {lab_pin.sym} 340 -510 0 1 {name=l43 lab=FOLD2}
 C {lab_pin.sym} 340 -540 0 1 {name=l44 lab=TAIL}
-T {short L, PMOS threshold leaves no headroom} 360 -500 0 0 0.2 0.2 {}
+T {short L, the PMOS threshold leaves little headroom} 360 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -360 0 0 {name=MCASN1 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -390 0 1 {name=l45 lab=PMIR}
 C {lab_pin.sym} 300 -360 0 0 {name=l46 lab=NCAS}
 C {lab_pin.sym} 340 -330 0 1 {name=l47 lab=FOLD1}
 C {lab_pin.sym} 340 -360 0 1 {name=l48 lab=VSS}
+T {cascode, 4 uA branch} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -180 0 0 {name=MCASN2 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -210 0 1 {name=l49 lab=VOUT}
 C {lab_pin.sym} 300 -180 0 0 {name=l50 lab=NCAS}
 C {lab_pin.sym} 340 -150 0 1 {name=l51 lab=FOLD2}
 C {lab_pin.sym} 340 -180 0 1 {name=l52 lab=VSS}
+T {cascode, 4 uA branch} 360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MLOAD1 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 300 0 0 0 {name=l54 lab=PMIR}
@@ -107,7 +109,7 @@ C {lab_pin.sym} 340 330 0 1 {name=l61 lab=VOUT}
 C {lab_pin.sym} 300 360 0 0 {name=l62 lab=RST}
 C {lab_pin.sym} 340 390 0 1 {name=l63 lab=INM}
 C {lab_pin.sym} 340 360 0 1 {name=l64 lab=VSS}
-T {R_on well below 1 kohm at 0.6 V} 360 400 0 0 0.2 0.2 {}
+T {1 um keeps its pole above the reset-loop UGF} 360 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -900 0 0 {name=MSAMPN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -930 0 1 {name=l65 lab=VOUT}
 C {lab_pin.sym} 620 -900 0 0 {name=l66 lab=SAMPLE}
@@ -125,46 +127,55 @@ C {lab_pin.sym} 660 -570 0 1 {name=l73 lab=SAMPLEB}
 C {lab_pin.sym} 620 -540 0 0 {name=l74 lab=SAMPLE}
 C {lab_pin.sym} 660 -510 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 660 -540 0 1 {name=l76 lab=VSS}
+T {logic, minimum} 680 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -360 0 0 {name=MSINVP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -390 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 620 -360 0 0 {name=l78 lab=SAMPLE}
 C {lab_pin.sym} 660 -330 0 1 {name=l79 lab=SAMPLEB}
 C {lab_pin.sym} 660 -360 0 1 {name=l80 lab=VDD}
+T {logic, twice N} 680 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -180 0 0 {name=MENINVN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -210 0 1 {name=l81 lab=ENB}
 C {lab_pin.sym} 620 -180 0 0 {name=l82 lab=EN}
 C {lab_pin.sym} 660 -150 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 660 -180 0 1 {name=l84 lab=VSS}
+T {logic, minimum} 680 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MENINVP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l86 lab=EN}
 C {lab_pin.sym} 660 30 0 1 {name=l87 lab=ENB}
 C {lab_pin.sym} 660 0 0 1 {name=l88 lab=VDD}
+T {logic, twice N} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=MOFFBIAS L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 150 0 1 {name=l89 lab=IBIAS}
 C {lab_pin.sym} 620 180 0 0 {name=l90 lab=ENB}
 C {lab_pin.sym} 660 210 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 660 180 0 1 {name=l92 lab=VSS}
+T {off-state clamp, 0.5 um for leakage} 680 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 0 {name=MOFFNCAS L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 330 0 1 {name=l93 lab=NCAS}
 C {lab_pin.sym} 620 360 0 0 {name=l94 lab=ENB}
 C {lab_pin.sym} 660 390 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 660 360 0 1 {name=l96 lab=VSS}
+T {off-state clamp, 0.5 um for leakage} 680 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -900 0 0 {name=MOFFTAIL L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -930 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 940 -900 0 0 {name=l98 lab=EN}
 C {lab_pin.sym} 980 -870 0 1 {name=l99 lab=PTAIL}
 C {lab_pin.sym} 980 -900 0 1 {name=l100 lab=VDD}
+T {off-state clamp, 0.5 um for leakage} 1000 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -720 0 0 {name=MOFFMIR L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -750 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 940 -720 0 0 {name=l102 lab=EN}
 C {lab_pin.sym} 980 -690 0 1 {name=l103 lab=PMIR}
 C {lab_pin.sym} 980 -720 0 1 {name=l104 lab=VDD}
+T {off-state clamp, 0.5 um for leakage} 1000 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -540 0 0 {name=MOFFOUT L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -570 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 940 -540 0 0 {name=l106 lab=EN}
 C {lab_pin.sym} 980 -510 0 1 {name=l107 lab=VOUT}
 C {lab_pin.sym} 980 -540 0 1 {name=l108 lab=VDD}
+T {off-state clamp, 0.5 um for leakage} 1000 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -360 0 0 {name=MOFFINM L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -390 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 940 -360 0 0 {name=l110 lab=EN}

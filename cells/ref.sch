@@ -38,7 +38,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -1100 0 0 {name=R0 W=1.41 L=2.074 model=res_h
 C {lab_pin.sym} 0 -1130 0 1 {name=l25 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 0 -1070 0 1 {name=l26 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -20 -1100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {1%% step} 40 -1150 0 0 0.2 0.2 {}
+T {1% step} 40 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -1000 0 0 {name=R1 W=1.41 L=1.997 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1030 0 1 {name=l28 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 0 -970 0 1 {name=l29 sig_type=std_logic lab=T2}
@@ -189,159 +189,192 @@ C {lab_pin.sym} 1720 -1000 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -1000 0 0 {name=MS4[1:0] L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -1030 0 1 {name=l137 sig_type=std_logic lab=S4_1,S4_0}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l138 sig_type=std_logic lab=TRIM[4],TRIMB[4]}
-C {lab_pin.sym} 1920 -970 0 1 {name=l139 sig_type=std_logic lab=FB,FB}
+C {lab_pin.sym} 1920 -970 0 1 {name=l139 sig_type=std_logic lab=FBT,FBT}
 C {lab_pin.sym} 1920 -1000 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {ammeter.sym} 2200 -1000 0 0 {name=VLOOP savecurrent=false spice_ignore=0}
+C {lab_pin.sym} 2200 -1030 0 1 {name=l141 sig_type=std_logic lab=FBT}
+C {lab_pin.sym} 2200 -970 0 1 {name=l142 sig_type=std_logic lab=FB}
+T {0 V loop break for the stability testbench} 2240 -1060 0 0 0.2 0.2 {}
 T {two-stage Miller op-amp, PMOS pair} 0 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MTAIL[0:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 70 0 1 {name=l141 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 100 0 0 {name=l142 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 120 130 0 1 {name=l143 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 120 100 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {tail is a copy of the string current} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M1 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l145 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 250 0 0 {name=l146 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 20 280 0 1 {name=l147 sig_type=std_logic lab=N1D}
-C {lab_pin.sym} 20 250 0 1 {name=l148 sig_type=std_logic lab=TAIL}
-T {wide pair for headroom at 0.6 V common mode} 60 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=M2 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 220 0 1 {name=l149 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 180 250 0 0 {name=l150 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 220 280 0 1 {name=l151 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 220 250 0 1 {name=l152 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MTAIL L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 100 0 0 {name=l144 sig_type=std_logic lab=PBT}
+C {lab_pin.sym} 120 130 0 1 {name=l145 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 120 100 0 1 {name=l146 sig_type=std_logic lab=VDD}
+T {wide for 0.18 V headroom at ss and 1.62 V} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M1 L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l147 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 250 0 0 {name=l148 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 280 0 1 {name=l149 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} 20 250 0 1 {name=l150 sig_type=std_logic lab=TAIL}
+T {short and wide for a low threshold at 0.6 V common mode} 60 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=M2 L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l151 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 180 250 0 0 {name=l152 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 220 280 0 1 {name=l153 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 220 250 0 1 {name=l154 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l153 sig_type=std_logic lab=N1D}
-C {lab_pin.sym} -20 400 0 0 {name=l154 sig_type=std_logic lab=N1D}
-C {lab_pin.sym} 20 430 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 400 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 370 0 1 {name=l155 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} -20 400 0 0 {name=l156 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} 20 430 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M4 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l157 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 180 400 0 0 {name=l158 sig_type=std_logic lab=N1D}
-C {lab_pin.sym} 220 430 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 400 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 370 0 1 {name=l159 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 180 400 0 0 {name=l160 sig_type=std_logic lab=N1D}
+C {lab_pin.sym} 220 430 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 400 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 450 400 0 0 {name=M6 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 370 0 1 {name=l161 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 430 400 0 0 {name=l162 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 470 430 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 470 400 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 370 0 1 {name=l163 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 430 400 0 0 {name=l164 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 470 430 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 400 0 1 {name=l166 sig_type=std_logic lab=VSS}
 T {8x M4 for zero systematic offset} 510 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 100 0 0 {name=MLOAD[3:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 70 0 1 {name=l165 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 430 100 0 0 {name=l166 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 470 130 0 1 {name=l167 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 470 100 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 450 100 0 0 {name=MLOAD[3:0] L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 70 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 430 100 0 0 {name=l168 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 470 130 0 1 {name=l169 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 470 100 0 1 {name=l170 sig_type=std_logic lab=VDD}
+T {4x the tail} 510 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 650 250 0 0 {name=RZ W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 650 220 0 1 {name=l169 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 650 280 0 1 {name=l170 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 630 250 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 650 220 0 1 {name=l171 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 650 280 0 1 {name=l172 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 630 250 0 0 {name=l173 sig_type=std_logic lab=VSS}
 T {nulls the right-half-plane zero} 690 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 400 0 0 {name=CC model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {lab_pin.sym} 650 370 0 1 {name=l172 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 650 430 0 1 {name=l173 sig_type=std_logic lab=PG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 400 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 650 370 0 1 {name=l174 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 650 430 0 1 {name=l175 sig_type=std_logic lab=CZ}
 T {sized for the whole loop with the pass gain} 690 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MCSP L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l176 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 780 250 0 0 {name=l177 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 280 0 1 {name=l178 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 820 250 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MCSN L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l180 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 780 400 0 0 {name=l181 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 820 430 0 1 {name=l182 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 400 0 1 {name=l183 sig_type=std_logic lab=VSS}
+T {opens CC in power-down so it wakes near 0 V} 860 350 0 0 0.2 0.2 {}
 T {load bias from the string current} 800 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MCOPY L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l174 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 100 0 0 {name=l175 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 920 130 0 1 {name=l176 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 920 100 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 70 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 100 0 0 {name=l185 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 920 130 0 1 {name=l186 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 920 100 0 1 {name=l187 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MNB1 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l178 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 880 250 0 0 {name=l179 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 920 280 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 250 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 220 0 1 {name=l188 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 880 250 0 0 {name=l189 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 920 280 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 250 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=MNB2 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 220 0 1 {name=l182 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1080 250 0 0 {name=l183 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1120 280 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 250 0 1 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MPB L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 1 {name=l186 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 100 0 0 {name=l187 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1120 130 0 1 {name=l188 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1120 100 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 220 0 1 {name=l192 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1080 250 0 0 {name=l193 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1120 280 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 250 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MPB L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 100 0 0 {name=l197 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1120 130 0 1 {name=l198 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1120 100 0 1 {name=l199 sig_type=std_logic lab=VDD}
+T {low overdrive for the load} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MNB3 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 1 {name=l200 sig_type=std_logic lab=PBT}
+C {lab_pin.sym} 1280 250 0 0 {name=l201 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1320 280 0 1 {name=l202 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 1320 250 0 1 {name=l203 sig_type=std_logic lab=VSS}
+T {2x MNB1, near 1 uA after degeneration} 1360 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=RDEG W=1.41 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 370 0 1 {name=l204 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 1300 430 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 400 0 0 {name=l206 sig_type=std_logic lab=VSS}
+T {degeneration keeps the tail from tracking PG as fast as the load} 1340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPBT L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 100 0 0 {name=l208 sig_type=std_logic lab=PBT}
+C {lab_pin.sym} 1320 130 0 1 {name=l209 sig_type=std_logic lab=PBT}
+C {lab_pin.sym} 1320 100 0 1 {name=l210 sig_type=std_logic lab=VDD}
 T {pass device and copies, one 2/2 unit each 1.11 uA} 1400 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MPASS[9:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l190 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 100 0 0 {name=l191 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1520 130 0 1 {name=l192 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 1520 100 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 70 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 100 0 0 {name=l212 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1520 130 0 1 {name=l213 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 1520 100 0 1 {name=l214 sig_type=std_logic lab=VDD}
 T {10 units for the string} 1560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=MIREF[39:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 70 0 1 {name=l194 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 100 0 0 {name=l195 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1720 130 0 1 {name=l196 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1720 100 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 70 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 100 0 0 {name=l216 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1720 130 0 1 {name=l217 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1720 100 0 1 {name=l218 sig_type=std_logic lab=VDD}
 T {4x string, L=2 keeps the drain error near 0.5%} 1760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MICASC[8:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 70 0 1 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1880 100 0 0 {name=l199 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1920 130 0 1 {name=l200 sig_type=std_logic lab=ICASC}
-C {lab_pin.sym} 1920 100 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 70 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 100 0 0 {name=l220 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1920 130 0 1 {name=l221 sig_type=std_logic lab=ICASC}
+C {lab_pin.sym} 1920 100 0 1 {name=l222 sig_type=std_logic lab=VDD}
 T {10 uA} 1960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MIBIAS[8:0] L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 1 {name=l202 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 100 0 0 {name=l203 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 2120 130 0 1 {name=l204 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2120 100 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 70 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 100 0 0 {name=l224 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2120 130 0 1 {name=l225 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 2120 100 0 1 {name=l226 sig_type=std_logic lab=VDD}
 T {10 uA} 2160 50 0 0 0.2 0.2 {}
 T {start-up} 1400 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MSUP L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=l206 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 400 0 0 {name=l207 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1520 430 0 1 {name=l208 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 1520 400 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 370 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 400 0 0 {name=l228 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1520 430 0 1 {name=l229 sig_type=std_logic lab=SY}
+C {lab_pin.sym} 1520 400 0 1 {name=l230 sig_type=std_logic lab=VDD}
 T {weak pull-up} 1560 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MSUN L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=l210 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 1680 400 0 0 {name=l211 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1720 430 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 400 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 370 0 1 {name=l231 sig_type=std_logic lab=SY}
+C {lab_pin.sym} 1680 400 0 0 {name=l232 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1720 430 0 1 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 400 0 1 {name=l234 sig_type=std_logic lab=VSS}
 T {4x MNB1} 1760 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MSU L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 1 {name=l214 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1880 400 0 0 {name=l215 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 1920 430 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 400 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 370 0 1 {name=l235 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1880 400 0 0 {name=l236 sig_type=std_logic lab=SY}
+C {lab_pin.sym} 1920 430 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 400 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MSUD L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l218 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 2080 400 0 0 {name=l219 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2120 430 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 400 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 370 0 1 {name=l239 sig_type=std_logic lab=SY}
+C {lab_pin.sym} 2080 400 0 0 {name=l240 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2120 430 0 1 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 400 0 1 {name=l242 sig_type=std_logic lab=VSS}
 T {power-down clamps} 0 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 650 0 0 {name=MPDG L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 620 0 1 {name=l222 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 650 0 0 {name=l223 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 120 680 0 1 {name=l224 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 120 650 0 1 {name=l225 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 650 0 0 {name=MPDB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 620 0 1 {name=l226 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 650 0 0 {name=l227 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 320 680 0 1 {name=l228 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 320 650 0 1 {name=l229 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 650 0 0 {name=MPDN[2:0] L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 620 0 1 {name=l230 sig_type=std_logic lab=N1,N1D,NB}
-C {lab_pin.sym} 480 650 0 0 {name=l231 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 520 680 0 1 {name=l232 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 650 0 1 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 620 0 1 {name=l243 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 650 0 0 {name=l244 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 120 680 0 1 {name=l245 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 120 650 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 650 0 0 {name=MPDB[1:0] L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 620 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 650 0 0 {name=l248 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 320 680 0 1 {name=l249 sig_type=std_logic lab=PB,PBT}
+C {lab_pin.sym} 320 650 0 1 {name=l250 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 650 0 0 {name=MPDN[3:0] L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 620 0 1 {name=l251 sig_type=std_logic lab=N1,N1D,NB,CX}
+C {lab_pin.sym} 480 650 0 0 {name=l252 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 520 680 0 1 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 650 0 1 {name=l254 sig_type=std_logic lab=VSS}
 T {wire loads} 800 550 0 0 0.2 0.2 {}
 C {capa.sym} 900 650 0 0 {name=CW1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 620 0 1 {name=l234 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 900 680 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 620 0 1 {name=l255 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 680 0 1 {name=l256 sig_type=std_logic lab=VSS}
 T {wire estimate} 940 600 0 0 0.2 0.2 {}
 C {capa.sym} 1050 650 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1050 620 0 1 {name=l236 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 1050 680 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 620 0 1 {name=l257 sig_type=std_logic lab=FBT}
+C {lab_pin.sym} 1050 680 0 1 {name=l258 sig_type=std_logic lab=VSS}
 T {wire estimate} 1090 600 0 0 0.2 0.2 {}
 C {capa.sym} 1200 650 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 620 0 1 {name=l238 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1200 680 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 620 0 1 {name=l259 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1200 680 0 1 {name=l260 sig_type=std_logic lab=VSS}
 T {wire estimate} 1240 600 0 0 0.2 0.2 {}
 C {capa.sym} 1350 650 0 0 {name=CW4 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1350 620 0 1 {name=l240 sig_type=std_logic lab=ICASC}
-C {lab_pin.sym} 1350 680 0 1 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1350 620 0 1 {name=l261 sig_type=std_logic lab=ICASC}
+C {lab_pin.sym} 1350 680 0 1 {name=l262 sig_type=std_logic lab=VSS}
 T {wire estimate} 1390 600 0 0 0.2 0.2 {}
 C {capa.sym} 1500 650 0 0 {name=CW5 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 620 0 1 {name=l242 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1500 680 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 620 0 1 {name=l263 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1500 680 0 1 {name=l264 sig_type=std_logic lab=VSS}
 T {wire estimate} 1540 600 0 0 0.2 0.2 {}

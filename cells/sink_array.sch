@@ -62,7 +62,7 @@ C {lab_pin.sym} 680 -550 0 0 {name=l41 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 720 -520 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -550 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {16 um^2 at 0.27 V overdrive for 1.5% unit mismatch} 760 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -700 0 0 {name=MC[62:0] L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -700 0 0 {name=MC[62:0] L=1 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -730 0 1 {name=l44 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 680 -700 0 0 {name=l45 sig_type=std_logic lab=CG[5]*32,CG[4]*16,CG[3]*8,CG[2]*4,CG[1]*2,CG[0]}
 C {lab_pin.sym} 720 -670 0 1 {name=l46 sig_type=std_logic lab=UM5*32,UM4*16,UM3*8,UM2*4,UM1*2,UM0}
@@ -74,14 +74,14 @@ C {lab_pin.sym} 1120 -580 0 1 {name=l48 sig_type=std_logic lab=UMM}
 C {lab_pin.sym} 1080 -550 0 0 {name=l49 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1120 -520 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -550 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -700 0 0 {name=MMC[3:0] L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -700 0 0 {name=MMC[3:0] L=1 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -730 0 1 {name=l52 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1080 -700 0 0 {name=l53 sig_type=std_logic lab=ICASC}
 C {lab_pin.sym} 1120 -670 0 1 {name=l54 sig_type=std_logic lab=UMM}
 C {lab_pin.sym} 1120 -700 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {same drain voltage as the units} 1160 -750 0 0 0.2 0.2 {}
 T {cascode bias replica} 1400 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -700 0 0 {name=MRC L=1 W=21.6 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -700 0 0 {name=MRC L=1 W=32.4 nf=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 -730 0 1 {name=l56 sig_type=std_logic lab=ICASC}
 C {lab_pin.sym} 1480 -700 0 0 {name=l57 sig_type=std_logic lab=ICASC}
 C {lab_pin.sym} 1520 -670 0 1 {name=l58 sig_type=std_logic lab=UMR}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1920 -580 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 -550 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -520 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -550 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -700 0 0 {name=MDC[3:0] L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -700 0 0 {name=MDC[3:0] L=1 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1920 -730 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 -700 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -670 0 1 {name=l70 sig_type=std_logic lab=VSS}

@@ -1,0 +1,60 @@
+# DNL and INL of the dnl testbench's code sweep, endpoint fit
+
+proc fail {message} {
+    puts stderr "linearity: $message"
+    exit 1
+}
+
+if {[llength $argv] > 0} {
+    set path [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set path [file join $env(SIGNOFF_DIR) dnl_codes.txt]
+} else {
+    fail "no input: give a file or set SIGNOFF_DIR"
+}
+if {![file readable $path]} {
+    fail "cannot read $path"
+}
+
+# read code and current pairs
+set file [open $path]
+set lines [split [read $file] \n]
+close $file
+set currents {}
+foreach line $lines {
+    if {[string trim $line] eq ""} continue
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 2} {
+        fail "expected code and current, got '$line'"
+    }
+    lassign $fields code current
+    if {![string is double -strict $code] || ![string is double -strict $current]} {
+        fail "not a number in '$line'"
+    }
+    if {abs($code - [llength $currents]) > 1e-6} {
+        fail "code $code out of order, expected [llength $currents]"
+    }
+    lappend currents $current
+}
+if {[llength $currents] != 64} {
+    fail "expected 64 codes, found [llength $currents]"
+}
+
+# endpoint fit
+set first [lindex $currents 0]
+set last [lindex $currents end]
+set lsb [expr {($last - $first) / 63.0}]
+if {!($lsb > 0)} {
+    fail "full scale does not rise with the code (LSB $lsb)"
+}
+
+set dnl 0.0
+set inl 0.0
+for {set code 1} {$code < 64} {incr code} {
+    set step [expr {[lindex $currents $code] - [lindex $currents [expr {$code - 1}]]}]
+    set dnl [expr {max($dnl, abs($step / $lsb - 1.0))}]
+    set inl [expr {max($inl, abs(([lindex $currents $code] - $first) / $lsb - $code))}]
+}
+puts [format "lsb_ua = %.5f" [expr {$lsb * 1e6}]]
+puts [format "dnl_lsb = %.5f" $dnl]
+puts [format "inl_lsb = %.5f" $inl]

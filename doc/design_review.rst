@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete
+cases through it by hand with figures from the PDK's model files. Nothing
+was simulated at that stage. Each finding below was fixed in the plan, and
+the table says which bench or run now covers it. A row marked pending is
+listed in ``signoff/pending`` with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A comparator latch left high by the previous pulse ends the next
+       anodic phase in one cycle (about 490 mV left on C_DL).
+     - serious
+     - Latch forced low while CMP_EN is low, CMP_EN raised in INTER after
+       the monitor reset, decision used only from a strobe taken with the
+       anodic bridge on.
+     - ``pulse`` fires two pulses and judges the second; it prints the
+       first pulse's residual (``residual_first_mv``). The sequencer
+       testbench ``tests/seq_tb.sv`` holds CMP high on anodic entry.
+   * - R2
+     - A 100 us short clears only 10% of a residual, so residuals of one
+       sign build up to ten times over a train.
+     - serious
+     - Short held through SHORT, IDLE, WAKE and reset, opened just before
+       the cathodic bridge.
+     - ``pulse`` prints ``vdl_gap_mv``, the C_DL voltage after the idle gap
+       with the short held. The 1,000-pulse model figure is pending.
+   * - R3
+     - C_IN carries the whole stimulus rail in power-down (5.5 V on a MiM
+       capacitor).
+     - serious
+     - Inverting node pulled to VDD while EN is low. C_IN is also split
+       into two 4 pF capacitors in series for the case with VDD absent
+       (second review, case 4).
+     - ``pd`` and ``pulse`` print ``mim_max_v``, held at 5.0 V by the
+       project row ``mim_stress_pd`` and ``mim_stress_pulse``.
+   * - R4
+     - A unit-sized cascode needs its gate near 1.57 V at the slow corner,
+       which leaves the icasc PMOS copy out of saturation.
+     - serious
+     - Cascodes several times wider than the unit, bias from a replica with
+       the same body effect, gate bias under 1.40 V.
+     - ``compliance`` at the slow corner prints ``sat_margin_min_mv``, held
+       at 50 mV by the project row ``saturation_margin``.
+   * - R5
+     - The pass device adds a third gain stage, so an op-amp compensated as
+       a follower keeps only 22 to 30 degrees in the V-to-I loop.
+     - serious
+     - Miller capacitor sized for the whole loop.
+     - ``ref_loop`` breaks the whole loop with Tian's method at every corner
+       (row ``ref_phase_margin``).
+   * - R6
+     - Narrow string resistors move with poly width and head resistance
+       beyond the trim range at crossed corners.
+     - serious
+     - String resistors at least 1.41 um wide.
+     - ``make netlist`` fails on any narrower res_high_po
+       (``cells/resistor_width.tcl``). The run at the crossings is pending.
+   * - R7
+     - The short closes within a nanosecond while PA takes tens of
+       nanoseconds to open, shorting VCS through about 20 mA.
+     - serious
+     - One cycle with the bridge off on each side of the short.
+     - ``pulse`` prints ``i_vcs_peak_ma`` around every phase edge, held at
+       5 mA by the project row ``vcs_edge_current``.
+   * - R8
+     - A resistance shared by the force path and the sense tap counts in
+       the anodic phase only (1.4 mV of residual per ohm).
+     - minor
+     - Separate sense pin VCSS tied at C_S.
+     - ``pulse`` has C_S's ESR and the bond wire in the force path only.
+   * - R9
+     - A synchroniser on CMP would add two periods to the anodic phase.
+     - minor
+     - CMP read on the falling edge after the strobe, no synchroniser.
+     - ``tests/seq_tb.sv`` bounds the anodic overrun to two cycles.
+       The trip-to-off figure at the fast corner is pending.
+   * - R10
+     - Kickback lands unequally on VOUT and VHOLD, a systematic 3 to 6 mV.
+     - minor
+     - Equal capacitance on both comparator inputs.
+     - ``offset`` prints ``systematic_mv``.
+   * - R11
+     - CHG_EN fell with the monitor release, so charger current counted in
+       the cathodic droop.
+     - minor
+     - CHG_EN low in the last two WAKE cycles.
+     - ``pulse`` has a charger that turns off through a 200 ns delay.
+   * - R12
+     - The NMOS bridge switches lose their overdrive to body effect.
+     - minor
+     - NA and NB with W/L about 300, shifters sized for that load.
+     - ``hbridge`` block bench prints ``ron_max_ohm`` and ``sink_min_v``.
+   * - R13
+     - TCATH of 511 takes the monitor output to 1.32 V.
+     - minor
+     - TCATH clamped to 400.
+     - ``tests/seq_tb.sv`` fires TCATH = 511 and counts 400 cycles.
+   * - R14
+     - Reset in mid-pulse or a comparator that never trips leaves charge
+       on the electrode.
+     - minor
+     - Reset closes the short, timeout at 1.25 x TCATH with TOUT. A
+       clock-loss detector is not built yet.
+     - ``tests/seq_tb.sv`` covers reset in mid-pulse and the timeout. The
+       clock-loss detector is pending.
+   * - R15
+     - Hold leakage feared at 20 to 45 mV over the real-time hold.
+     - minor
+     - Sample switch holds with both devices reverse-biased.
+     - ``monitor`` block bench prints the hold droop over 450 us. The
+       real-time pulse is pending.
+   * - R16
+     - The monitor lags a ramping VCS at the anodic trip.
+     - minor
+     - Closed-loop time constant at most 50 ns.
+     - ``monitor_loop`` prints ``tau_ns``.
+   * - R17
+     - The CPU budget left out the fault stage.
+     - minor
+     - Faults aimed at short benches or rows at typical alone.
+     - The planted fault reruns ``pulse_typical`` at typical only. The CI
+       wall time is recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave five more
+cases. Nothing was simulated for it either, so each case was checked here
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - CODE changed during INTER makes the anodic phase run at another
+       current, so the comparator ends it on the wrong charge.
+     - CODE, TCATH and TWAKE are latched when FIRE is accepted and held
+       until BUSY falls.
+     - Fixed in ``raivel_seq``. ``tests/seq_tb.sv`` changes all three in
+       mid-pulse.
+   * - 2
+     - With the core rail lost and C_S charged, a cross-coupled shifter can
+       hold PB and NA on while the short's gate drive comes back.
+     - A VCS-powered default that holds each bridge switch off until VDD
+       is valid.
+     - See ``doc/design_notes.rst``.
+   * - 3
+     - A single master unit 3 sigma low raises every unit by 4.7%, beyond
+       the lowest trim code.
+     - Master built from four units with IREF scaled to match.
+     - Fixed in ``sink_array`` and ``ref``. A trimmed full-scale row with
+       mismatch is pending.
+   * - 4
+     - With VDD off and C_S charged, C_IN sees up to 5.5 V.
+     - C_IN made of two 4 pF MiM capacitors in series.
+     - Fixed in ``monitor``. ``pd`` prints the stress with VDD at 0 V.
+   * - 5
+     - The compliance row ran at the untrimmed 615 uA instead of 700 uA.
+     - Trim code found at 1.8 V and 27 C, then held at the slow corner.
+     - Fixed in ``compliance``.
