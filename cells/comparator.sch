@@ -125,30 +125,30 @@ C {lab_pin.sym} 620 -540 0 0 {name=l74 lab=STROBE}
 C {lab_pin.sym} 660 -510 0 1 {name=l75 lab=XN}
 C {lab_pin.sym} 660 -540 0 1 {name=l76 lab=VDD}
 T {precharge, minimum} 680 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=MSETN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=MSETN L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -390 0 1 {name=l77 lab=SET}
 C {lab_pin.sym} 620 -360 0 0 {name=l78 lab=OUTM}
 C {lab_pin.sym} 660 -330 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 660 -360 0 1 {name=l80 lab=VSS}
-T {weak, pulls the threshold down} 680 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -180 0 0 {name=MSETP L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong, keeps the threshold low} 680 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -180 0 0 {name=MSETP L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -210 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 620 -180 0 0 {name=l82 lab=OUTM}
 C {lab_pin.sym} 660 -150 0 1 {name=l83 lab=SET}
 C {lab_pin.sym} 660 -180 0 1 {name=l84 lab=VDD}
-T {low threshold ignores the common fall, long for leakage} 680 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MRSTN L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak, so only a decided side trips it; long for leakage} 680 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MRSTN L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l85 lab=RESET}
 C {lab_pin.sym} 620 0 0 0 {name=l86 lab=OUTP}
 C {lab_pin.sym} 660 30 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 660 0 0 1 {name=l88 lab=VSS}
-T {weak, pulls the threshold down} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 180 0 0 {name=MRSTP L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong, keeps the threshold low} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 180 0 0 {name=MRSTP L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 150 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 620 180 0 0 {name=l90 lab=OUTP}
 C {lab_pin.sym} 660 210 0 1 {name=l91 lab=RESET}
 C {lab_pin.sym} 660 180 0 1 {name=l92 lab=VDD}
-T {low threshold ignores the common fall, long for leakage} 680 220 0 0 0.2 0.2 {}
+T {weak, so only a decided side trips it; long for leakage} 680 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 0 {name=MQN1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 330 0 1 {name=l93 lab=Q}
 C {lab_pin.sym} 620 360 0 0 {name=l94 lab=RESET}

@@ -34,3 +34,86 @@ Core rail lost with C_S charged
    switch off whenever IN is low, with or without VDD. The leak is now 2 to
    3 nA. It costs 1 to 2.4 uA from VCS while its switch is on, and nothing
    while off.
+
+ref
+---
+
+Input pair without headroom
+   A W8/L1 PMOS pair left the tail 0.22 V at 1.8 V and nothing at 1.62 V,
+   because the pfet_01v8 threshold is near 1 V at long channel. A short and
+   wide pair (L = 0.35 um) with a wide tail biased from its own diode fixed
+   it.
+
+Self-bias that cancelled itself
+   The tail and the second-stage load were both copies of the pass gate, so
+   their effects on the gate cancelled and the loop's DC return ratio came
+   out negative (about -7700) with a sluggish transient. The tail bias now
+   comes from a source-degenerated branch of about 92 kohm.
+
+Compensation capacitor charged in power-down
+   The Miller capacitor held 1.8 V while powered down, so at wake it pushed
+   the first-stage output to -0.6 V and wake took 33 us. A series switch now
+   opens it in power-down with its plate pulled to VSS. Wake is 0.8 to
+   5.9 us over the corners (``wake`` bench).
+
+Master of four units
+   The plan had a single master unit fed with 11.11 uA. A master 3 sigma low
+   would raise every unit by 4.7%, past the lowest trim code, so the master
+   is four cascoded units and IREF is 44.44 uA at TRIM = 16.
+
+Loop probe
+   ``ref`` contains a 0 V source in series with the sense path (VLOOP) so
+   that ``ref_loop`` can break the whole loop with Tian's method. It carries
+   no current in operation. It is the one ideal element inside a leaf, and
+   the layout will draw it as a wire.
+
+sink_array
+----------
+
+DNL sweep on false operating points
+   The first DNL bench stepped the code in a DC sweep. At the slow corner a
+   code step that flips half the array fell back on source stepping and
+   landed on false points (code 56 read 569 uA instead of about 541 uA),
+   which gave a false DNL of up to 3.7 LSB. More Newton iterations cured it
+   but took 3 minutes a run. The code now counts up in a transient, 2 us a
+   code, and each current is read at the end of its slot. A run takes about
+   16 s, and the nominal DNL at typical is 0.087 LSB.
+
+Saturation probe on SINK
+   A probe transistor for the Vdsat reading had its drain on SINK, which
+   added current to full scale and moved the chosen trim code. It now has
+   its own source.
+
+monitor and comparator
+----------------------
+
+PMOS pair at 0.6 V common mode
+   A pair at L = 0.5 um needed about 1.0 V of gate drive, which left no room
+   for the tail at 1.62 V. The pair is now L = 0.18 um (0.74 V at ss and
+   0 C) with a wide tail.
+
+Tail current a third of its design value
+   A 1 um wide PMOS diode mirrored into a 20 um tail gave 6 uA instead of
+   20 uA, because of the narrow-width threshold shift. Every ratioed mirror
+   now uses equal finger widths.
+
+Wrong decisions at default tolerance
+   A 5 mV input at 1.25 V common mode resolved the wrong way with ngspice's
+   default tolerance. The comparator decks use reltol = 1e-4.
+
+Slow comparator at the slow corner
+   A regular nfet_01v8 input pair took the whole 50 ns half period to
+   decide at ss with 0.55 V common mode. The pair is nfet_01v8_lvt, which
+   decides in 5 to 7 ns.
+
+Comparator leakage in power-down
+   The off short-channel PMOS leaked about 27 nA/um at ff and 70 C, 208 nA
+   in all. Those PMOS are now L = 0.35 um and the tail L = 0.5 um, which
+   leaves 1.3 nA.
+
+Floating C_IN mid node
+   C_IN is two 4 pF capacitors in series so that neither sees more than
+   half of VCS with the core rail lost. Their mid node has no DC path, so
+   the operating point is singular. Every deck that holds the monitor sets
+   the node with ``.ic``. The cell has no leakage path there on purpose,
+   because any path to a rail would pull the node towards that rail.
