@@ -1,9 +1,9 @@
 * Raivel whole circuit, two scaled biphasic pulses at full scale, the second judged
 
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
-* needs reltol 1e-4: at 5e-4 Newton settles its latch the wrong way round even
-* with 166 mV at its inputs.
-.option xtrtol=7 reltol=1e-4
+* needs reltol 2e-4: at 5e-4 Newton settles its latch the wrong way round even
+* with 166 mV at its inputs, and at 1e-4 the step collapses at the bridge edge.
+.option xtrtol=7 reltol=2e-4
 
 * supplies and reference, logic on its own rail
 Vdd vdd_src 0 {vdd}

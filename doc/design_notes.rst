@@ -117,3 +117,30 @@ Floating C_IN mid node
    the operating point is singular. Every deck that holds the monitor sets
    the node with ``.ic``. The cell has no leakage path there on purpose,
    because any path to a rail would pull the node towards that rail.
+
+SR latch inverters skewed the wrong way
+   The inverters between the StrongARM outputs and the SR latch had a
+   strong PMOS and a weak NMOS, which puts their threshold high. Both
+   outputs fall together at the start of each decision, so both inverters
+   could set and reset the latch at once. They now have a strong NMOS and a
+   weak, long PMOS, so only the side that has decided crosses the
+   threshold.
+
+Early anodic stop in the whole circuit
+   The first whole-circuit runs at typical stopped the anodic phase after
+   27 to 29 us of the expected 35 us (charge ratio 0.76 to 0.80, residual
+   about 100 mV). The comparator went high with VOUT 166 mV below VHOLD. A
+   comparator-only deck showed the cause: at reltol 5e-4 and above, Newton
+   settles the latch on the wrong side within the first strobe, while at
+   3e-4 and below it decides correctly to within one strobe step. The pulse
+   deck now runs at reltol 2e-4. At 1e-4 the step collapsed at the first
+   bridge edge (timestep too small), so 2e-4 is the setting that serves
+   both.
+
+Whole-circuit run time
+   Two scaled pulses take 270 us of simulated time with a 10 MHz clock,
+   about 36 time points a clock period and 500 transistors. The first run
+   did not finish in 20 minutes. XSPICE devices cut ngspice's trtol to 1,
+   so the deck sets xtrtol = 7, its print step is 50 ns, and the logic
+   buffers have their own supply so that their edges do not disturb the
+   analog rail. A run now takes about 15 minutes at typical.
