@@ -143,4 +143,17 @@ Whole-circuit run time
    did not finish in 20 minutes. XSPICE devices cut ngspice's trtol to 1,
    so the deck sets xtrtol = 7, its print step is 50 ns, and the logic
    buffers have their own supply so that their edges do not disturb the
-   analog rail. A run now takes about 15 minutes at typical.
+   analog rail. That brought a run to 15 minutes at typical, and the tighter
+   reltol of the note above took it back to about 30 minutes, three times
+   the 10 minutes that the plan allowed.
+
+Sample window too short at the slow corner
+   At the slow corner the first pulse stopped its anodic phase after
+   29.4 us and left -71 mV on C_DL, although the comparator tripped within
+   1 mV of VHOLD. VHOLD itself was 73 mV low: the sample switch, a small
+   transmission gate at about 1.0 V with 1.62 V of gate drive at 0 C,
+   charges C_H with a time constant near 330 ns, and SAMPLE was high for
+   only four cycles (400 ns in the scaled test). At typical the same
+   window left VHOLD 18 mV low on the first pulse. SAMPLE now stays high
+   for 30 cycles of INTER, followed by the monitor reset and CMP_EN, so C_H
+   settles to well under 1 mV.

@@ -74,7 +74,9 @@ First review
      - serious
      - One cycle with the bridge off on each side of the short.
      - ``pulse`` prints ``i_vcs_peak_ma`` around every phase edge, held at
-       5 mA by the project row ``vcs_edge_current``.
+       5 mA by the project row ``vcs_edge_current``. The ``hbridge`` block
+       bench holds the current that bypasses the electrode with
+       ``bridge_edge_current``.
    * - R8
      - A resistance shared by the force path and the sense tap counts in
        the anodic phase only (1.4 mV of residual per ohm).
@@ -102,7 +104,9 @@ First review
      - The NMOS bridge switches lose their overdrive to body effect.
      - minor
      - NA and NB with W/L about 300, shifters sized for that load.
-     - ``hbridge`` block bench prints ``ron_max_ohm`` and ``sink_min_v``.
+     - ``hbridge`` block bench, rows ``bridge_on_resistance`` and
+       ``bridge_sink_headroom``. NA and NB ended at W/L of 600 (see the
+       design notes).
    * - R13
      - TCATH of 511 takes the monitor output to 1.32 V.
      - minor
@@ -120,13 +124,14 @@ First review
      - Hold leakage feared at 20 to 45 mV over the real-time hold.
      - minor
      - Sample switch holds with both devices reverse-biased.
-     - ``monitor`` block bench prints the hold droop over 450 us. The
-       real-time pulse is pending.
+     - ``monitor`` block bench, row ``monitor_hold_droop`` (0.26 mV over
+       450 us at the fast corner). The real-time pulse is pending.
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
      - minor
      - Closed-loop time constant at most 50 ns.
-     - ``monitor_loop`` prints ``tau_ns``.
+     - ``monitor_loop`` prints ``tau_ns``, held at 50 ns by the row
+       ``monitor_time_constant``.
    * - R17
      - The CPU budget left out the fault stage.
      - minor
@@ -161,13 +166,15 @@ with the shortest run that shows it.
        hold PB and NA on while the short's gate drive comes back.
      - A VCS-powered default that holds each bridge switch off until VDD
        is valid.
-     - See ``doc/design_notes.rst``.
+     - Fixed in ``level_shifter``. ``hbridge_rail`` removes VDD with the
+       bridge on and VCS at 5.5 V (row ``bridge_core_rail_loss``).
    * - 3
      - A single master unit 3 sigma low raises every unit by 4.7%, beyond
        the lowest trim code.
      - Master built from four units with IREF scaled to match.
-     - Fixed in ``sink_array`` and ``ref``. A trimmed full-scale row with
-       mismatch is pending.
+     - Master fixed in ``sink_array`` and ``ref``. The project row
+       ``fs_trimmed_mismatch`` still misses at the slow corner (2.2%), because
+       the PMOS copies add about 1.9% sigma. Pending.
    * - 4
      - With VDD off and C_S charged, C_IN sees up to 5.5 V.
      - C_IN made of two 4 pF MiM capacitors in series.
@@ -175,4 +182,5 @@ with the shortest run that shows it.
    * - 5
      - The compliance row ran at the untrimmed 615 uA instead of 700 uA.
      - Trim code found at 1.8 V and 27 C, then held at the slow corner.
-     - Fixed in ``compliance``.
+     - Fixed in ``compliance``. The trimmed code is printed with the
+       result.

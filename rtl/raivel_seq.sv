@@ -31,9 +31,9 @@ module raivel_seq (
   localparam int unsigned INTER_LEN   = 100;
   localparam int unsigned SHORT_LEN   = 100;
   localparam int unsigned SAMPLE_ON   = 1;
-  localparam int unsigned SAMPLE_OFF  = 5;
-  localparam int unsigned RESET_AT    = 6;
-  localparam int unsigned CMP_EN_AT   = 10;
+  localparam int unsigned SAMPLE_OFF  = 31;
+  localparam int unsigned RESET_AT    = 32;
+  localparam int unsigned CMP_EN_AT   = 36;
 
   typedef enum logic [2:0] {
     IDLE, WAKE, CATHODIC, INTER, ANODIC, BRIDGE_OFF, SHORTING
@@ -215,6 +215,8 @@ module raivel_seq (
         end
 
         // sample the held droop, reset the monitor, then arm the comparator
+        // The sample switch is a small transmission gate at mid-rail, about
+        // 330 ns into C_H at the slow corner, so it stays closed 30 cycles.
         INTER: begin
           EN     <= 1'b1;
           B      <= code_q;

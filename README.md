@@ -34,6 +34,38 @@ pulse.
 
 RESULTS_TABLE
 
+## Blocks
+
+| Block | Cell | What it does |
+|---|---|---|
+| Reference | `ref` | Two-stage Miller op-amp holding a res_high_po string tap at VREF. TRIM[4:0] picks the tap (-16% at 0, 0% at 16, +15% at 31). PMOS copies feed IREF (44.4 uA), ICASC and IBIAS |
+| Sink array | `sink_array` | 63 cascoded g5v0d10v5 units in binary groups, a master of four units and dummies. A bit switches its group's cascode gates |
+| H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches |
+| Monitor | `monitor` | Capacitive-feedback amplifier, gain 2 from VCSS, with reset, sample switch and C_H |
+| Comparator | `comparator` | StrongARM latch and SR latch, strobed by CLK while CMP_EN is high |
+| Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short |
+
+The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
+nothing but nets. In the benches the sequencer runs in ngspice through
+d_cosim and Icarus Verilog, and each of its outputs reaches the macro through
+a sky130_fd_sc_hd buffer at transistor level.
+
+A pulse goes as follows (counts in clock cycles, the same in real time and in
+the scaled test):
+
+| State | Length | What happens |
+|---|---|---|
+| IDLE | until FIRE | blocks off, short closed, charger on |
+| WAKE | TWAKE | blocks on, charger off for the last two cycles |
+| CATH | TCATH + 2 | short opens, monitor released, bridge cathodic for TCATH |
+| INTER | 100 | bridge off, VOUT sampled onto C_H, monitor reset, comparator armed |
+| ANOD | to the trip | monitor released, bridge anodic until a strobe taken with the bridge on trips, or 1.25 x TCATH (TOUT) |
+| bridge off | 1 | bridge and short both open |
+| SHORT | 100 | short closed, charger on, then back to IDLE with the short held |
+
+CODE, TCATH and TWAKE are latched when FIRE is accepted. TCATH is clamped
+to 400.
+
 ## Getting started
 
 The PDK is expected under `$PDK_ROOT` (sky130A), with xschem, ngspice 45 (with
