@@ -174,7 +174,7 @@ with the shortest run that shows it.
      - Master built from four units with IREF scaled to match.
      - Master fixed in ``sink_array`` and ``ref``. The project row
        ``fs_trimmed_mismatch`` still misses at the slow corner (2.2%), because
-       the PMOS copies add about 1.9% sigma. Pending.
+       the pre-trim error has a sigma of about 1.9%. Pending.
    * - 4
      - With VDD off and C_S charged, C_IN sees up to 5.5 V.
      - C_IN made of two 4 pF MiM capacitors in series.
