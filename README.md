@@ -32,7 +32,57 @@ pulse.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (no layout is extracted yet),
+from the CI run of `make test` on a clean clone on 2026-12-21, over the corners tt (1.8 V,
+27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R
+and C). Mismatch rows run 30 fixed seeds at each corner. The worst value is
+given with where it occurred.
+
+| Row | Bench | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| DNL, 64 codes, 2 V sink, mismatch | `dnl` | 0.5 LSB | 0.315 LSB | slow, sample 5 | met |
+| INL (stretch) | `dnl` | 0.5 LSB | 0.242 LSB | slow, sample 21 | met |
+| Full scale after trim | `trim` | 2% | 0.61% | tt, 1.62 V | met |
+| Full scale before trim (TRIM = 16) | `trim` | reported | -11.9% to +15.8% | slow to fast | reported |
+| Trimmed drift over 0 to 70 C (stretch) | `drift` | 3% | 2.24% | slow | met |
+| Compliance, 2 V to 0.8 V sink, trimmed | `compliance` | 1% | 0.054% | slow | met |
+| Wake-up to within 2% | `wake` | 20 us | 5.93 us | slow | met |
+| Start-up from VDD ramp | `startup` | 20 us | 3.45 us | slow | met |
+| Power-down current, both rails | `pd` | 500 nA | 169 nA | fast | met |
+| Active current, both rails | `active` | 160 uA | 106.7 uA | tt | met |
+| Whole-circuit cathodic current | `pulse` | 665 to 735 uA | 697.6 uA | tt | met |
+| Whole-circuit residual on C_DL | `pulse` | 25 mV | 1.56 mV | fast | met |
+| Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 0.997 | fast (1.003 at slow) | met |
+| Monitor and comparator offset as residual | `offset` | 25 mV | 14.56 mV | slow, sample 6 | met |
+| Goal: residual_pulse + residual_offset | | 25 mV | 16.1 mV | | met |
+| V-to-I loop phase margin | `ref_loop` | 50 deg | 86.3 deg | fast | met |
+| Monitor loop phase margin | `monitor_loop` | 50 deg | 62.3 deg | slow | met |
+| Model agreement, sequencer bench, flow | | | | | not built, pending |
+
+Rows of our own, from the design review and the block benches:
+
+| Row | Bench | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Saturation margin at a 0.8 V sink | `compliance` | at least 50 mV | 61.7 mV | slow | met |
+| Trimmed full scale with mismatch | `trim` | 2% | 2.23% | slow, sample 28 | missed, pending |
+| MiM stress, powered down and VDD lost | `pd` | 5.0 V | 2.55 V | fast | met |
+| MiM stress during the pulse | `pulse` | 5.0 V | 4.10 V | fast | met |
+| VCS current at the phase edges | `pulse` | 5 mA | 3.15 mA | tt | met |
+| Bridge switch on-resistance | `hbridge` | 100 ohm | 52.8 ohm | slow | met |
+| Lowest SINK voltage, cathodic end | `hbridge` | at least 0.8 V | 2.37 V | slow | met |
+| Bridge gate-source voltage | `hbridge` | 5.5 V | 5.4995 V | fast | met |
+| Level shifter delay | `hbridge` | 50 ns | 3.45 ns | slow | met |
+| Bridge current bypassing the electrode at an edge | `hbridge` | 5 mA | 2.35 mA | fast | met |
+| Bridge power-down current | `hbridge` | 150 nA | 33.2 nA | fast | met |
+| Electrode current with VDD lost | `hbridge_rail` | 100 nA | 3.33 nA | fast, VCS 5.5 V | met |
+| Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | met |
+| Hold droop over 450 us | `monitor` | 1 mV | 0.26 mV | fast | met |
+| Monitor time constant | `monitor_loop` | 50 ns | 44.9 ns | slow | met |
+| Monitor and comparator power-down | `monitor` | 70 nA | 1.35 nA | fast | met |
+
+The pulse bench also prints the first pulse's residual (`residual_first_mv`)
+and the C_DL voltage left after the idle gap with the short held
+(`vdl_gap_mv`).
 
 ## Blocks
 
@@ -96,4 +146,9 @@ means that every failing item is listed in `signoff/pending` with its reason.
 `.ci/run` checks the tools, installs what is missing from Debian, and runs
 `make test`.
 
-CI_TIMES
+On a clean clone with 8 cores, `.ci/run` took 37 minutes (2026-12-21). Of
+that, the sign-off's spec check took 2,178 s, most of it the three
+whole-circuit pulse runs of about 30 minutes each, and the fault stage took
+56 s (the planted fault reran `active_current` at typical and was caught at
+206 uA). The own tests and the build take under a minute. CI aims at 30
+minutes, so the pulse bench is the item to speed up.
