@@ -59,6 +59,7 @@ C {lab_pin.sym} 420 -670 0 1 {name=l31 sig_type=std_logic lab=EA}
 C {lab_pin.sym} 420 -700 0 1 {name=l32 sig_type=std_logic lab=VCS}
 T {50 ohm with 4.5 V on the gate} 460 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -700 0 0 {name=MPB L=0.5 W=100 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {as PA} 840 -650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -730 0 1 {name=l33 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 780 -700 0 0 {name=l34 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 820 -670 0 1 {name=l35 sig_type=std_logic lab=EB}
@@ -70,6 +71,7 @@ C {lab_pin.sym} 420 -490 0 1 {name=l39 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 420 -520 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {W/L 600, only 1.5 V of gate drive and a high source at the anodic end} 460 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -520 0 0 {name=MNB L=0.5 W=300 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {as NA} 840 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -550 0 1 {name=l41 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 780 -520 0 0 {name=l42 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 820 -490 0 1 {name=l43 sig_type=std_logic lab=SINK}
@@ -82,6 +84,7 @@ C {lab_pin.sym} 420 -270 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -300 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {80 ohm with only VDD = 1.62 V on the gate} 460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -300 0 0 {name=MSB L=0.5 W=80 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {as SA} 840 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -330 0 1 {name=l49 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 780 -300 0 0 {name=l50 sig_type=std_logic lab=GS}
 C {lab_pin.sym} 820 -270 0 1 {name=l51 sig_type=std_logic lab=VSS}

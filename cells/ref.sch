@@ -219,6 +219,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l156 sig_type=std_logic lab=N1D}
 C {lab_pin.sym} 20 430 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M4 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {first-stage mirror load, L=2 for matching and gain} 40 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 370 0 1 {name=l159 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 180 400 0 0 {name=l160 sig_type=std_logic lab=N1D}
 C {lab_pin.sym} 220 430 0 1 {name=l161 sig_type=std_logic lab=VSS}
@@ -337,6 +338,7 @@ C {lab_pin.sym} 1880 400 0 0 {name=l236 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 1920 430 0 1 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 400 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MSUD L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {start-up off while EN is low, minimum} 2140 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 370 0 1 {name=l239 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 2080 400 0 0 {name=l240 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 430 0 1 {name=l241 sig_type=std_logic lab=VSS}

@@ -70,6 +70,7 @@ C {lab_pin.sym} 720 -700 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {4x unit width, overdrive under 0.1 V} 760 -750 0 0 0.2 0.2 {}
 T {master, 4 units} 1000 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -550 0 0 {name=MM[3:0] L=2.7 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {each a unit, four for the master mismatch} 1140 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -580 0 1 {name=l48 sig_type=std_logic lab=UMM}
 C {lab_pin.sym} 1080 -550 0 0 {name=l49 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1120 -520 0 1 {name=l50 sig_type=std_logic lab=VSS}

@@ -127,10 +127,11 @@ SR latch inverters skewed the wrong way
    threshold.
 
 Early anodic stop in the whole circuit
-   The first whole-circuit runs at typical stopped the anodic phase after
+   The first whole-circuit runs at typical (``pulse`` bench, signoff sim) stopped the anodic phase after
    27 to 29 us of the expected 35 us (charge ratio 0.76 to 0.80, residual
    about 100 mV). The comparator went high with VOUT 166 mV below VHOLD. A
-   comparator-only deck showed the cause: at reltol 5e-4 and above, Newton
+   scratch deck of the comparator alone (not kept in the repository) showed
+   the cause: at reltol 5e-4 and above, Newton
    settles the latch on the wrong side within the first strobe, while at
    3e-4 and below it decides correctly to within one strobe step. The pulse
    deck now runs at reltol 2e-4. At 1e-4 the step collapsed at the first
