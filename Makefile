@@ -52,3 +52,44 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Sink array layout, drawn by Magic from the schematic's device sizes
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+all: layout
+
+layout: build/layout/sink_array.gds
+
+build/layout/sink_array.gds: layout/sink_array.tcl build/netlist/sink_array.spice
+	@mkdir -p $(@D)
+	cd $(@D) && NETLIST=$(abspath build/netlist/sink_array.spice) OUTPUT=sink_array \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/sink_array.tcl) > sink_array.log 2>&1 \
+	  || { rm -f sink_array.gds; tail -20 sink_array.log; exit 1; }
+	test -s $@
+
+layout-png: build/layout/sink_array.gds
+	$(PYTHON_EXE) layout/sink_array_png.py $< doc/sink_array_layout.png 700
+
+# Sweeps too long for CI; their records go to runs/ with the commands that made them
+CROSSING_CORNERS := slow_vcs55 fast_162_vcs45 fast_162_vcs55 ss_rc_low ff_rc_high
+CROSSING_BENCHES := ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
+                    monitor monitor_loop offset pd active pulse
+
+.PHONY: variations crossings
+
+variations: all
+	@mkdir -p runs
+	tclsh scripts/record_runs.tcl sweeps/variations.cases runs/variations.md 5
+
+build/crossings.cases: Makefile
+	@mkdir -p $(@D)
+	@rm -f $@
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner --samples 3" >> $@; \
+	done; done
+
+crossings: all build/crossings.cases
+	@mkdir -p runs
+	tclsh scripts/record_runs.tcl build/crossings.cases runs/crossings.md 6
