@@ -35,12 +35,13 @@ Xreplica vout loopgate loopend 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29
 Vprobe loopend xmon.inm dc 0 ac {vac}
 Iprobe 0 loopend dc 0 ac {iac}
 
-* The series C_IN middle has no DC path. A 1e15 ohm shunt on every node gives
-* the AC operating point one, and .ic sets it for the transient.
+.param vac=1 iac=0 rstlevel=0 looplevel=1 samplelevel=0
+
+* With RST low the inverting input and the C_IN middle see only off devices, and
+* the C_IN middle has no DC path at all. A 1e15 ohm shunt on every node gives the
+* AC operating point one, and .ic sets the middle for the transient.
 .option rshunt=1e15
 .ic v(xmon.cmid)={(vcs+0.6)/2}
-
-.param vac=1 iac=0 rstlevel=0 looplevel=1 samplelevel=0
 
 .control
 save v(loopend) v(xmon.inm) i(vprobe) v(vout)

@@ -40,7 +40,7 @@ Xmon vdd 0 en vcss vref ibias rst sample vout vhold monitor
 Xcmp vdd 0 clk cmp_en vout vhold cmp comparator
 Xload cmp 0 0 vdd vdd cmpseen sky130_fd_sc_hd__buf_2
 
-* the series C_IN middle has no DC path, so it starts at half the voltage across C_IN
+* C_IN's mid node has no DC path, so it starts at half the voltage across C_IN
 .ic v(xmon.cmid)={(vcs+0.6)/2}
 
 .control
@@ -75,7 +75,9 @@ if strobesys < 80.35u
   echo "error: CMP high at the first strobe of the anodic window, so the trip is not resolved"
 end
 let systematic_mv = 2000 * ((anodstartsys - tripsys) - (startsys - cathendsys))
-let residual_mv = abs(tran1.errormm - systematic_mv)
+let offset_mv = tran1.errormm - systematic_mv
+let residual_mv = abs(offset_mv)
 print systematic_mv
+print offset_mv
 print residual_mv
 .endc

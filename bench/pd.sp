@@ -9,47 +9,38 @@ Vcs vcs_src 0 {vcs}
 Vvcs_meas vcs_src vcs_pin 0
 Rbond_force vcs_pin vcs 0.3
 Rbond_sense vcs_pin vcss 0.3
-Vref vref_src 0 0.6
-Rvref vref_src vref 1k
-Cvref vref 0 10p
 
 * electrode, shorted while idle
 Cdl eb ndl 500n
 Rs ndl ea 2k
 
-* idle controls through logic buffers: short held, monitor in reset, clock running
+* idle controls through 100 ohm: short held, monitor in reset, clock running
 Vhi hi 0 pwl(0 {vdd} 40u {vdd} 50u 0)
 Vlo lo 0 0
-Rtrim4 hi trim4 1k
-Rtrim3 lo trim3 1k
-Rtrim2 lo trim2 1k
-Rtrim1 lo trim1 1k
-Rtrim0 lo trim0 1k
-Xbuf_en lo 0 0 vdig vdig en sky130_fd_sc_hd__buf_4
-Xbuf_b5 lo 0 0 vdig vdig b5 sky130_fd_sc_hd__buf_2
-Xbuf_b4 lo 0 0 vdig vdig b4 sky130_fd_sc_hd__buf_2
-Xbuf_b3 lo 0 0 vdig vdig b3 sky130_fd_sc_hd__buf_2
-Xbuf_b2 lo 0 0 vdig vdig b2 sky130_fd_sc_hd__buf_2
-Xbuf_b1 lo 0 0 vdig vdig b1 sky130_fd_sc_hd__buf_2
-Xbuf_b0 lo 0 0 vdig vdig b0 sky130_fd_sc_hd__buf_2
-Xbuf_cath lo 0 0 vdig vdig cath sky130_fd_sc_hd__buf_2
-Xbuf_anod lo 0 0 vdig vdig anod sky130_fd_sc_hd__buf_2
-Xbuf_short hi 0 0 vdig vdig short sky130_fd_sc_hd__buf_2
-Xbuf_rst hi 0 0 vdig vdig mon_rst sky130_fd_sc_hd__buf_2
-Xbuf_sample lo 0 0 vdig vdig sample sky130_fd_sc_hd__buf_2
-Xbuf_cmp_en lo 0 0 vdig vdig cmp_en sky130_fd_sc_hd__buf_2
+Rs_en lo s_en 100
+Rs_b5 lo s_b5 100
+Rs_b4 lo s_b4 100
+Rs_b3 lo s_b3 100
+Rs_b2 lo s_b2 100
+Rs_b1 lo s_b1 100
+Rs_b0 lo s_b0 100
+Rs_cath lo s_cath 100
+Rs_anod lo s_anod 100
+Rs_short hi s_short 100
+Rs_rst hi s_rst 100
+Rs_sample lo s_sample 100
+Rs_cmp_en lo s_cmp_en 100
 
 * the SoC clock keeps running at 1 MHz between pulses
 Vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 498n 1u)
 Rclk clk_src clk_pad 50
-Xclk_buf clk_pad 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
-Ccmp_load cmp 0 5f
 
-Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
-+ en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
+* macro and its rig
+.include $ROOT/bench/macro.inc
 .include $ROOT/spice/raivel.spice
 
-* C_IN's mid node has no DC path, so the operating point needs its voltage (inverting node at VDD)
+* C_IN's mid node has no DC path (MiM plates only): the operating point takes
+* half the voltage across C_IN, with EN low and the inverting node at VDD
 .ic v(xdut.xmon.cmid)={(vcs+vdd)/2}
 
 .control

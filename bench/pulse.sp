@@ -1,64 +1,80 @@
 * Raivel whole circuit, two scaled biphasic pulses at full scale, the second judged
 
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
-* needs reltol 2e-4: at 5e-4 Newton settles its latch the wrong way round even
-* with 166 mV at its inputs, and at 1e-4 the step collapses at the bridge edge.
-.option xtrtol=7 reltol=2e-4
+* needs reltol 2e-4 and trtol 7: at 5e-4, or with trtol 12, Newton settles its
+* latch the wrong way round even with 480 mV at its inputs.
+.option xtrtol=7 reltol=2e-4 klu
 
-* supplies and reference, logic on its own rail
+* supplies, logic on its own rail
 Vdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 0.5
 Cvdd vdd 0 100n
 Vdig vdig 0 {vdd}
-Vref vref_src 0 0.6
-Rvref vref_src vref 1k
-Cvref vref 0 10p
 
-* storage capacitor, ESR and bond wires; VCSS taps the capacitor apart from the force path
-Cs cs 0 0.1u
+* storage capacitor with the voltage coefficient that the datasheet allows:
+* C(V) = C0 (1 + k (V - 4.5 V)), k = -4%/V, as C0 and the charge of its
+* coefficient part, C0 k (V - 4.5 V)^2 / 2. A source that adds k (V - 4.5 V)
+* times C0's current works as well on paper, but the 0 V ammeter it needs puts
+* C0's current among the unknowns, and runs then aborted with "timestep too
+* small". ESR and bond wires; VCSS taps the capacitor apart from the force path.
+.param cs_nominal=0.1u cs_coefficient=-0.04
+Cs cs 0 {cs_nominal}
+Bcs_coefficient cs 0 i = ddt(0.5 * cs_nominal * cs_coefficient * (v(cs) - 4.5) * (v(cs) - 4.5))
 Resr cs cs_force 0.05
 Rbond_force cs_force vcs_meas 0.3
 Vvcs_meas vcs_meas vcs 0
 Rbond_sense cs vcss 0.3
 
-* bench charger, cut by CHG_EN through a 200 ns delay
+* bench charger, cut by CHG_EN through a 200 ns delay. The sequencer's outputs
+* are all low at the operating point, so the charger is also held on for the
+* first 0.5 us: C_S then starts at VCS instead of wherever leakage leaves it,
+* and the charger does not slam it up at the first step.
 Vcharger charger 0 {vcs}
 Rcharger charger charger_sw 5
-Scharger charger_sw cs charge_ctl 0 charger_switch
+Scharger charger_sw cs charge_on 0 charger_switch
 .model charger_switch sw vt={vdd/2} vh=0.05 ron=1 roff=1e10
 Rcharge_delay chg_en charge_ctl 10k
 Ccharge_delay charge_ctl 0 20p
+Vpower_on power_on 0 pwl(0 {vdd} 0.4u {vdd} 0.5u 0)
+Bcharge_on charge_on 0 v = max(v(charge_ctl), v(power_on))
 
 * electrode: EB - C_DL - R_S - EA
-Cdl eb ndl 50n
-Rs ndl ea 2k
+.param rs=2k cdl=50n
+Cdl eb ndl {cdl}
+Rs ndl ea {rs}
 
 * clock, 10 MHz with 2 ns edges from a 50 ohm source
 Vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
 Rclk clk_src clk_pad 50
-Xclk_buf clk_pad 0 0 vdig vdig clk sky130_fd_sc_hd__buf_4
 
-* SoC controls: reset released at 0.5 us, FIRE at 2 us and 157 us
-Vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+* SoC controls: reset released at 0.5 us, FIRE at 2 us and, 5 us after the
+* first short has ended, at 118 us. A reset pulse at t_reset and a third FIRE
+* at t_refire (after 119 us) serve the variations; by default both come after the run.
+.param t_reset=1 t_refire=1
+Vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd} {t_reset} {vdd} {t_reset+2n} 0
++ {t_reset+1u} 0 {t_reset+1.002u} {vdd})
 Rrst rst_src rst_pad 100
 Vfire fire_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
-+ 157u 0 157.002u {vdd} 158u {vdd} 158.002u 0)
++ 118u 0 118.002u {vdd} 119u {vdd} 119.002u 0
++ {t_refire} 0 {t_refire+2n} {vdd} {t_refire+1u} {vdd} {t_refire+1.002u} 0)
 Rfire fire_src fire_pad 100
 
-* settings: CODE 63, TCATH 350, TWAKE 200, TRIM 16
+* settings: CODE from the parameter code (63 by default), TCATH 350, TWAKE 200
+.param code=63
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Rtrim4 hi trim4 1k
-Rtrim3 lo trim3 1k
-Rtrim2 lo trim2 1k
-Rtrim1 lo trim1 1k
-Rtrim0 lo trim0 1k
+Vcode5 c5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+Vcode4 c4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Vcode3 c3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vcode2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vcode1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vcode0 c0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * sequencer in Icarus
 aclk_in [clk_pad rst_pad fire_pad] [d_clk d_rst_n d_fire] logic_in
 acmp_in [cmp] [d_cmp] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-aset_in [hi hi hi hi hi hi hi lo hi lo hi hi hi hi lo hi hi lo lo hi lo lo lo]
+aset_in [c5 c4 c3 c2 c1 c0 hi lo hi lo hi hi hi hi lo hi hi lo lo hi lo lo lo]
 + [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic_in
 aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
@@ -70,31 +86,15 @@ aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
 + d_chg_en d_busy d_tout]
 + [s_en s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_cath s_anod s_short s_rst s_sample s_cmp_en
-+ s_chg_en busy tout] logic_out
++ chg_en busy tout] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
 
-* output buffers of the sequencer
-Xbuf_en s_en 0 0 vdig vdig en sky130_fd_sc_hd__buf_4
-Xbuf_b5 s_b5 0 0 vdig vdig b5 sky130_fd_sc_hd__buf_2
-Xbuf_b4 s_b4 0 0 vdig vdig b4 sky130_fd_sc_hd__buf_2
-Xbuf_b3 s_b3 0 0 vdig vdig b3 sky130_fd_sc_hd__buf_2
-Xbuf_b2 s_b2 0 0 vdig vdig b2 sky130_fd_sc_hd__buf_2
-Xbuf_b1 s_b1 0 0 vdig vdig b1 sky130_fd_sc_hd__buf_2
-Xbuf_b0 s_b0 0 0 vdig vdig b0 sky130_fd_sc_hd__buf_2
-Xbuf_cath s_cath 0 0 vdig vdig cath sky130_fd_sc_hd__buf_2
-Xbuf_anod s_anod 0 0 vdig vdig anod sky130_fd_sc_hd__buf_2
-Xbuf_short s_short 0 0 vdig vdig short sky130_fd_sc_hd__buf_2
-Xbuf_rst s_rst 0 0 vdig vdig mon_rst sky130_fd_sc_hd__buf_2
-Xbuf_sample s_sample 0 0 vdig vdig sample sky130_fd_sc_hd__buf_2
-Xbuf_cmp_en s_cmp_en 0 0 vdig vdig cmp_en sky130_fd_sc_hd__buf_2
-Xbuf_chg_en s_chg_en 0 0 vdig vdig chg_en sky130_fd_sc_hd__buf_2
-
-* device under test
-Xdut vdd 0 vcs vcss vref ea eb trim4 trim3 trim2 trim1 trim0
-+ en b5 b4 b3 b2 b1 b0 cath anod short mon_rst sample cmp_en clk cmp raivel
+* macro and its rig
+.include $ROOT/bench/macro.inc
 .include $ROOT/spice/raivel.spice
 
-* C_IN's mid node has no DC path, so the operating point needs its voltage (EN low, inverting node at VDD)
+* C_IN's mid node has no DC path (MiM plates only): the operating point takes
+* half the voltage across C_IN, with EN low and the inverting node at VDD
 .ic v(xdut.xmon.cmid)={(vcs+vdd)/2}
 
 .control
@@ -102,7 +102,7 @@ set num_threads=1
 save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_meas)
 + v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm)
 + v(xdut.xref.cx) v(xdut.xref.cz)
-tran 50n 270u
+tran 50n 232u
 
 let vdl = v(ndl) - v(eb)
 let i_el = (v(ndl) - v(ea)) / 2k

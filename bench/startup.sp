@@ -1,25 +1,27 @@
 * startup: core supply ramp with EN high, code 63 into a 2 V sink
 
 .param rlogic=1k
+.param trim=16
 
 Vdd VDD 0 PWL(0 0 1u 0 11u {vdd})
 Vref VREFS 0 0.6
 Rref VREFS VREF 10k
 Cref VREF 0 1p
 
-Ben ENS 0 V=v(VDD)
+* enable, trim and code follow the ramping supply
+Een ENS 0 VDD 0 1
 Ren ENS EN {rlogic}
-Bt4 TS4 0 V=v(VDD)
-Vt3 TS3 0 0
-Vt2 TS2 0 0
-Vt1 TS1 0 0
-Vt0 TS0 0 0
-Bb5 BS5 0 V=v(VDD)
-Bb4 BS4 0 V=v(VDD)
-Bb3 BS3 0 V=v(VDD)
-Bb2 BS2 0 V=v(VDD)
-Bb1 BS1 0 V=v(VDD)
-Bb0 BS0 0 V=v(VDD)
+Et4 TS4 0 VDD 0 {floor(trim/16)-2*floor(trim/32)}
+Et3 TS3 0 VDD 0 {floor(trim/8)-2*floor(trim/16)}
+Et2 TS2 0 VDD 0 {floor(trim/4)-2*floor(trim/8)}
+Et1 TS1 0 VDD 0 {floor(trim/2)-2*floor(trim/4)}
+Et0 TS0 0 VDD 0 {trim-2*floor(trim/2)}
+Eb5 BS5 0 VDD 0 1
+Eb4 BS4 0 VDD 0 1
+Eb3 BS3 0 VDD 0 1
+Eb2 BS2 0 VDD 0 1
+Eb1 BS1 0 VDD 0 1
+Eb0 BS0 0 VDD 0 1
 Rt4 TS4 T4 {rlogic}
 Rt3 TS3 T3 {rlogic}
 Rt2 TS2 T2 {rlogic}
@@ -38,18 +40,14 @@ XMB IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 Vsink SINK 0 2
 
 .control
+* every node starts at 0 V with the supply, so no operating point is needed
 tran 10n 60u uic
 let isink = -i(vsink)
 meas tran i_final avg isink from=50u to=60u
-if i_final < 100u
-  echo "startup: full scale never reached, i_final = $&i_final"
-  quit 1
-end
-meas tran t_supply when v(vdd)=1.6199 rise=1
-let error_rel = abs(isink/i_final - 1)
-meas tran t_settled when error_rel=0.02 fall=last
-let t_start_us = max(t_settled - t_supply, 0)*1e6
-print i_final
-print t_start_us
+
+* At the slow corner the ramp ends at 1.62 V, so the crossing is taken just under it.
+meas tran t_from when v(vdd)=1.6199 rise=1
+set settle_figure = t_start_us
 .endc
+.include settling.inc
 .end
