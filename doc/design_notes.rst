@@ -30,10 +30,47 @@ VCS peak at cathodic turn-on
 Core rail lost with C_S charged
    With VDD at 0 V the cross-coupled latch kept PB and NA on, and 746 uA
    kept flowing through the electrode (``hbridge_rail`` with the default
-   removed). Each shifter now has a VCS-powered default that holds its
-   switch off whenever IN is low, with or without VDD. The leak is now 2 to
-   3 nA. It costs 1 to 2.4 uA from VCS while its switch is on, and nothing
-   while off.
+   removed). Each shifter then got a VCS-powered default (a 20 um long
+   PMOS pulling a node IDLE to VCS whenever IN was low) that held its
+   switch off with or without VDD. That default is replaced, see the next
+   two notes.
+
+Timestep too small at a bridge edge
+   The whole-circuit pulse aborted at the first cathodic edge at the fast
+   corner with VDD at 1.62 V and VCS at 5.5 V, and at typical with other
+   FIRE and reset waveforms. The old default's node IDLE had no driver
+   while IN rose, and the gate-drain capacitance of the 20 um long PMOS
+   lifted it about 1 V above VCS, past the device's own well. In that
+   region the kit's BSIM4 body capacitance is negative, and with
+   rbodymod = 1 the internal body node has an unstable mode, so whether a
+   run survived depended on the step size at that moment. The default
+   device is now short (L = 1 um) and sits on SINK, and IDLE is driven in
+   both states, so no node of the shifter can pass its well. The same deck
+   now runs to the end at that crossing (pulse run of 2026-12-21, fast,
+   1.62 V, 5.5 V, schematic: residual 6.9 mV).
+
+Default drew from the stimulus rail
+   The old default drew 1 to 2.4 uA from VCS while its switch was on, and
+   all that VCS feeds besides the electrode enters the droop. A
+   VCS-powered default that senses the loss of VDD cannot be free of
+   static current: it is a latch, and losing VDD removes its only input.
+   The default's PMOS now takes its current from SINK, so while VDD is
+   present it draws nothing from VCS in either state, and whatever it
+   draws with VDD lost is electrode current that the droop counts like the
+   stimulus. When VDD goes with the bridge on, SINK still sits above 2 V,
+   IDLE rises, and MN7 flips the latch. A new NMOS (MN8, gate XB) then
+   holds X low, because without it X floated up after IDLE decayed and
+   the first output inverter drew up to 1.7 uA from VCS (``hbridge_rail``
+   at the fast corner). The ``hbridge`` bench now reads 0.6 to 27 nA from
+   VCS with either phase on and the stimulus removed, all of it leakage.
+
+Short and bridge together
+   Nothing kept the short open if SHORT and CATH were both high, which
+   connects VCS through PB, EB and SB. SHORT is now gated in the core
+   domain by CATH and ANOD, and either NMOS bridge gate at VCS pulls the
+   short's gate low through MIA or MIB whatever the core rail does. The
+   second path also covers a rail ramp with SHORT requested while a
+   shifter is still undefined.
 
 ref
 ---
@@ -67,6 +104,42 @@ Loop probe
    no current in operation. It is the one ideal element inside a leaf, and
    the layout will draw it as a wire.
 
+Trimmed full scale beyond the trim range with mismatch
+   At the slow corner the nominal full scale needs code 29 of 31, and with
+   mismatch 2 of 90 samples ran out of codes (2.23%, row
+   ``fs_trimmed_mismatch``). We ran the trim bench with the mismatch of one
+   group of devices left on at a time (30 samples at tt, schematic). Of the
+   1.87% sigma of the pre-trim error the PMOS copies took 1.33%, the op-amp
+   offset 0.63%, the master of four units 0.62%, the string 0.15% and the
+   array units 0.13%. The copy units are now 4/4 instead of 2/2 (same W/L,
+   so no headroom is lost), the input pair 80/0.35 and the first-stage load
+   2/4 with M6 at 16/4. The sigma is now 0.85 to 1.03% and the worst trimmed
+   sample 0.63% (fast). Units of 6/6 left 55 degrees of phase margin at the
+   fast corner, so they were not kept.
+
+False trim codes from the transient fallback
+   With the larger copies, 4 of 30 samples of the trim bench at the slow
+   corner chose a code that missed by 2.35 to 3.42%. In each the operating
+   point had failed Newton, gmin and source stepping, and ngspice's
+   transient stood in for it. The bench's nodesets were typical values at
+   1.8 V, so PG started 0.2 V off at 1.62 V. The nodesets now follow the
+   supply and the chosen tap, and every operating point of the reference
+   benches converges without stepping.
+
+Start-up time that could read low
+   The start-up figure was clamped at 0 and taken at the last fall of the
+   2% error, so a current that left the band again at the end of the run
+   still read as settled. The settling measurement shared by ``wake`` and
+   ``startup`` now refuses a run that ends outside the band, and reads 0
+   only when the current is inside the band at the supply crossing and
+   stays there.
+
+Mismatch samples follow the netlist order
+   The kit draws each device's mismatch in netlist order, so the redrawn
+   ``ref`` (the same devices and nets) gave new samples with the same seeds.
+   The tt sigma of the pre-trim error moved from 1.68% to 1.87%. Sample
+   figures compare only between runs of the same netlists.
+
 sink_array
 ----------
 
@@ -84,18 +157,93 @@ Saturation probe on SINK
    added current to full scale and moved the chosen trim code. It now has
    its own source.
 
+sink_array layout
+-----------------
+
+Latch-up distance in the cascodes
+   With two-finger cascodes the diffusion is 18 um tall, and Magic's LU.2
+   rule flagged 252 points more than 15 um above the tap strip under the
+   row. Every slot between transistors now holds a contacted tap stripe as
+   tall as its neighbours.
+
+HV implant gap between unit and cascode
+   A 1.0 um slot left the HVNTM shapes of a unit and its cascode 0.63 um
+   apart, under the 0.7 um of hvntm.2 in both decks. The slot is 1.2 um.
+
+Tap slivers from the cell pitch
+   The cell pitch was rounded up to the grid, which left 5 nm gaps in the
+   tap strip between cells (difftap.3). The padding now widens the first
+   slot of the next cell, and the tap stripe widens with it. The same change
+   cleared hvi.2a errors when the master is narrower than a unit, as seen
+   with a master of W 7, L 2.5 against units of W 5, L 3.2.
+
+Dropped via cuts
+   Magic writes no via1 cut into a region narrower than 0.26 um. A slot
+   centre off the 5 nm grid gave six 0.255 um regions on the body stubs of
+   the row-end dummies, and LVS still matched because those dummies reach
+   VSS elsewhere. Centres are snapped to the grid, and the layout script
+   stops on any complaint of Magic's GDS output.
+
+UMM in two pieces
+   With the master as a 2 by 2 block, UMM had a track in two rows and no
+   spine, so LVS saw two masters of two units. UMM has a spine now, and the
+   script stops when a net with tracks in several rows has none.
+
+Simulation time of the extracted array
+   Six-finger cascodes and a full ring of dummies gave 810 extracted
+   devices, and a DNL run took about four times as long as on the
+   schematic. Two-finger cascodes and a dummy at each end of every row give
+   292 devices and about 1.7 times the schematic's time.
+
 monitor and comparator
 ----------------------
 
-PMOS pair at 0.6 V common mode
-   A pair at L = 0.5 um needed about 1.0 V of gate drive, which left no room
-   for the tail at 1.62 V. The pair is now L = 0.18 um (0.74 V at ss and
-   0 C) with a wide tail.
+No room for the tail at the slow corner
+   The first cut's pair (pfet_01v8, L = 0.18 um) needed 0.86 V of gate drive at
+   ss and 0 C, which left 0.16 V across the tail at VDD = 1.62 V, and its first
+   cascode sat in triode because each load diode carried 10.7 uA instead of
+   4 uA (see the next note). The pair is now pfet_01v8_lvt, W = 60 um and
+   L = 0.35 um in six fingers, at 0.55 V of gate drive, and the mirror loads
+   are LVT too. Over a 350 mV droop at the slow corner the tail keeps 0.60 V
+   and every tail, sink, cascode and load device keeps at least 181 mV above
+   its saturation voltage (monitor run of 2026-12-21, slow, schematic).
 
 Tail current a third of its design value
    A 1 um wide PMOS diode mirrored into a 20 um tail gave 6 uA instead of
    20 uA, because of the narrow-width threshold shift. Every ratioed mirror
    now uses equal finger widths.
+
+Mirror ratios set by the finger count
+   With nf above 1 the kit's nfet_01v8 does not scale with its finger count.
+   At L = 2 um a W = 5 um, nf = 5 device carried 3.7 times and a W = 8 um,
+   nf = 8 device 9.3 times the current of a W = 1 um, nf = 1 device (tt). The
+   first cut's sinks therefore carried 21 to 26 uA instead of 16 uA. Every
+   ratioed device in the monitor is now a count of identical single-finger
+   units (W = 1 um, L = 2 um NMOS and W = 1 um, L = 1 um PMOS at 1 uA each),
+   set with mult, which also scales the mismatch with the count.
+
+Comparator offset set by its latch
+   The offset bench's 30 samples had a sigma of 5.5 to 6.8 mV. The comparator
+   alone (a scratch bisection deck, 30 seeds) had 8.0 mV at 1.1 V common mode
+   and 4.0 mV at 0.6 V at the slow corner, far above its input pair's 3.4 mV, so
+   the minimum-size latch NMOS dominated. The pair is now 16 um^2
+   (W = 16 um, L = 1 um), the latch NMOS 1 um^2 and the tail W = 1 um,
+   L = 2 um, which limits the evaluation current so that the pair integrates
+   in weak inversion with more gain before the latch fires. The offset
+   bench now gives a sigma of 1.9 mV and a 3-sigma band of -6.3 to +5.3 mV
+   at every corner (offset runs of 2026-12-21, schematic).
+
+Kickback as an offset
+   Equal capacitance on both comparator inputs does not cancel the kickback.
+   The amplifier holds the average of VOUT while VHOLD floats, so at each
+   decision VOUT sits off by the kick averaged over a clock period. With the
+   larger pair the systematic trip error reached -9.1 mV at the slow corner
+   with a 49 ns strobe, and -1.8 mV when a scratch copy of the offset deck
+   cut the strobe to 9 ns. The comparator now ends its own evaluation: ARM
+   falls as soon as SET or RESET rises and stays low until CLK falls, so the
+   latch is back in precharge a few ns after each decision. The systematic
+   error is -1.2 mV at tt and slow and -1.8 mV at fast (it was -2.9 to
+   -4.0 mV), including up to 0.56 mV of strobe step.
 
 Wrong decisions at default tolerance
    A 5 mV input at 1.25 V common mode resolved the wrong way with ngspice's
@@ -111,12 +259,31 @@ Comparator leakage in power-down
    in all. Those PMOS are now L = 0.35 um and the tail L = 0.5 um, which
    leaves 1.3 nA.
 
-Floating C_IN mid node
-   C_IN is two 4 pF capacitors in series so that neither sees more than
-   half of VCS with the core rail lost. Their mid node has no DC path, so
-   the operating point is singular. Every deck that holds the monitor sets
-   the node with ``.ic``. The cell has no leakage path there on purpose,
-   because any path to a rail would pull the node towards that rail.
+C_IN mid node without a DC level
+   The mid node of C_IN has no DC path, so each deck sets it with .ic, and
+   a pulse deck whose C_S started below VCS read 5.10 V across the inner
+   half at the fast corner with VDD at 1.62 V and VCS at 5.5 V. We first
+   tied CMID to VDD while RST was high, through a thick-oxide PMOS
+   (W = 0.42 um, L = 20 um) whose well and gate followed the higher of VDD
+   and CMID. That raised the stress on the outer half to 4.56 V (it carries
+   VCSS - VDD in operation), and in a fine-step scratch run of the pulse at
+   the fast corner with VDD at 1.62 V the switched well dipped 0.16 V below
+   its p+ terminals within the first clock edge, the start of the mechanism
+   that broke the old level shifter default. The pulse runs of that time
+   also had a faulty C_S model (see "whole circuit"), so the aborts could
+   not be pinned on the switch, but we removed it rather than keep a node
+   that can pass its well. CMID touches only MiM plates, so no junction can
+   clamp it, and its charge is set by the rails alone: ``monitor_rails``
+   ramps and collapses them in every order from 0 V and finds at most
+   2.59 V across either half (fast, VDD 1.62 V, VCSS 5.5 V, schematic).
+   Every deck's .ic matches its own starting rails.
+
+Hold droop read while the comparator settled
+   With the larger comparator pair VHOLD rose by 0.85 mV in the 50 us after
+   the monitor bench's kickback strobes, while the comparator's floating tail
+   node settled, and the bench read that as hold droop. Its hold window now
+   starts 58 us after the last strobe, and the droop over 450 us is 0.02 to
+   0.07 mV.
 
 SR latch inverters skewed the wrong way
    The inverters between the StrongARM outputs and the SR latch had a
@@ -158,3 +325,37 @@ Sample window too short at the slow corner
    window left VHOLD 18 mV low on the first pulse. SAMPLE now stays high
    for 30 cycles of INTER, followed by the monitor reset and CMP_EN, so C_H
    settles to well under 1 mV.
+
+whole circuit
+-------------
+
+Charger off at the operating point
+   The sequencer's outputs are all low at the operating point, CHG_EN
+   included, so the bench charger was open and C_S sat wherever leakage left
+   it (3.84 V instead of 4.5 V at the slow corner). At the first steps the
+   charger closed and drove about 100 mA into C_S. The bench now holds the
+   charger on for the first 0.5 us, so C_S starts at VCS and the .ic of
+   C_IN's mid node agrees with it.
+
+Storage capacitor model
+   The voltage coefficient of C_S was first a charge-defined capacitor
+   (q = ...) and then C0 with a source adding k (V - 4.5 V) times C0's own
+   current, read through a 0 V ammeter. Both put C_S's current among the
+   unknowns, and the pulse aborted with "timestep too small" at 20 ns to
+   6 us at several corners, at trouble nodes named after other 0 V sources.
+   A scratch run of the pulse at the slow corner with 1 ns steps aborted at
+   0.87 us with the ammeter and ran through with a plain C_S or with C0 plus
+   a source whose current is ddt of the coefficient part's charge, which the
+   bench now uses (its charge agrees with the closed form to 63 uV in 1 V of
+   droop).
+
+Sine clock and looser time steps
+   A sine clock into the clock buffer halves the time points (no
+   breakpoints at the source's corners), and trtol = 12 halves them again.
+   Either one let the StrongARM decide the wrong way: the anodic phase
+   ended after 0.6 to 0.9 us with 480 mV at the comparator's inputs
+   (scratch pulse runs at typical, schematic). Both were dropped. Device
+   bypass with KLU cut the load time by about a third in a 10 us scratch
+   run, but the one full pulse run with it aborted at 4.8 us (with the
+   ammeter C_S model of the note above), and it was not tried again. The
+   deck keeps KLU alone.

@@ -92,8 +92,10 @@ First review
    * - R10
      - Kickback lands unequally on VOUT and VHOLD, a systematic 3 to 6 mV.
      - minor
-     - Equal capacitance on both comparator inputs.
-     - ``offset`` prints ``systematic_mv``.
+     - Equal capacitance on both comparator inputs, and a self-timed reset
+       that returns the latch to precharge a few ns after each decision.
+     - ``offset`` prints ``systematic_mv`` (stretch row
+       ``comparator_kickback``).
    * - R11
      - CHG_EN fell with the monitor release, so charger current counted in
        the cathodic droop.
@@ -136,8 +138,9 @@ First review
      - The CPU budget left out the fault stage.
      - minor
      - Faults aimed at short benches or rows at typical alone.
-     - The planted fault reruns ``pulse_typical`` at typical only. The CI
-       wall time is recorded in the README.
+     - The planted faults rerun ``active_current`` at typical and the sink
+       array's LVS. The CI wall time of the clean run and of the fault stage
+       is recorded in the README.
 
 Second review
 -------------
@@ -164,23 +167,155 @@ with the shortest run that shows it.
    * - 2
      - With the core rail lost and C_S charged, a cross-coupled shifter can
        hold PB and NA on while the short's gate drive comes back.
-     - A VCS-powered default that holds each bridge switch off until VDD
-       is valid.
+     - A default that holds each bridge switch off until VDD is valid. It
+       now takes its current from SINK, not from VCS (review of the first
+       cut, C1 and C12).
      - Fixed in ``level_shifter``. ``hbridge_rail`` removes VDD with the
        bridge on and VCS at 5.5 V (row ``bridge_core_rail_loss``).
    * - 3
      - A single master unit 3 sigma low raises every unit by 4.7%, beyond
        the lowest trim code.
      - Master built from four units with IREF scaled to match.
-     - Master fixed in ``sink_array`` and ``ref``. The project row
-       ``fs_trimmed_mismatch`` still misses at the slow corner (2.2%), because
-       the pre-trim error has a sigma of about 1.9%. Pending.
+     - Master fixed in ``sink_array`` and ``ref``. With the PMOS copies and
+       the op-amp resized, ``fs_trimmed_mismatch`` holds at every corner
+       (worst 0.63% at fast, pre-trim sigma 0.85 to 1.03%).
    * - 4
      - With VDD off and C_S charged, C_IN sees up to 5.5 V.
      - C_IN made of two 4 pF MiM capacitors in series.
-     - Fixed in ``monitor``. ``pd`` prints the stress with VDD at 0 V.
+     - Fixed in ``monitor``. ``pd`` prints the stress with VDD at 0 V, and
+       ``monitor_rails`` ramps the rails in every order.
    * - 5
      - The compliance row ran at the untrimmed 615 uA instead of 700 uA.
      - Trim code found at 1.8 V and 27 C, then held at the slow corner.
      - Fixed in ``compliance``. The trimmed code is printed with the
        result.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a whole (netlists, benches, sequencer
+and the sign-off logs of a clean-clone CI run), and its pulse bench was run
+again at a crossing and with changed stimuli. Each finding is covered by a
+row of ``signoff/raivel.toml`` or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The whole-circuit pulse aborts with "timestep too small" at a bridge
+       edge at the fast corner with VDD 1.62 V and VCS 5.5 V, and at typical
+       with other FIRE, reset, code or electrode waveforms. The level
+       shifter's default node IDLE overshot VCS by about 1 V, into the
+       region where the kit's body capacitance is negative.
+     - serious
+     - The default device is short and sits on SINK, and IDLE is driven in
+       both states, so no shifter node can pass its well.
+     - ``pulse`` at the crossing runs to the end; ``make variations``
+       (another code, another electrode, both, FIRE inside a pulse, reset
+       in the anodic phase) and ``make crossings`` are recorded in
+       ``runs/``.
+   * - C2
+     - The monitor has 0.16 V across its tail at the slow corner, a cascode in
+       triode and loads that leave saturation near VOUT = 1.3 V.
+     - serious
+     - LVT pair and loads, mirrors built from identical unit devices.
+     - ``monitor`` runs the largest droop (TCATH 400 at full scale, C_S 20%
+       low): rows ``monitor_tail_headroom``, ``monitor_saturation_margin`` and
+       ``monitor_gain_error``.
+   * - C3
+     - The comparator and monitor offset is judged on a 30-sample maximum, at
+       2.2 sigma.
+     - serious
+     - Pair, latch NMOS and tail sized for offset, and a self-timed reset that
+       cuts the kickback.
+     - ``offset``: row ``monitor_offset_3sigma`` (statistic 3sigma, 12 mV) at
+       every corner, and ``comparator_kickback`` for the systematic part.
+   * - C4
+     - Equal droop means equal charge only for a linear C_S. A class-II part
+       at 8%/V gives about 9.6 mV of residual.
+     - serious
+     - The datasheet limits C_S's voltage coefficient to 4%/V, and the pulse
+       bench's C_S has that coefficient.
+     - ``pulse``: the rows ``residual_pulse`` and the goal are judged with
+       the charge-defined C_S.
+   * - C5
+     - Nothing keeps the short open if SHORT and CATH are both high (VCS
+       through PB, EB and SB).
+     - minor
+     - SHORT gated by CATH and ANOD in the core domain, and pulled off by
+       either NMOS bridge gate.
+     - ``hbridge`` drives SHORT and CATH high together: rows
+       ``short_interlock`` and ``short_interlock_edge``.
+   * - C6
+     - An open sense line or a dead monitor goes unflagged.
+     - minor
+     - A flag for an anodic phase shorter than half of TCATH, in the
+       sequencer.
+     - Not built yet; it belongs with the sequencer bench.
+   * - C7
+     - The sink return and C_H share VSS.
+     - minor
+     - The sink array returns through its own pin, VSS_SINK.
+     - ``pulse`` puts a 0.3 ohm bond wire in the sink return.
+   * - C8
+     - Stability, wake-up and start-up ran at TRIM 16 only, while the slow
+       corner trims to 29 and the fast to 3, which moves the string's
+       feedback factor from 0.84 to 0.74 and 0.97.
+     - minor
+     - The trim code is one bench parameter (``trim``), and the three
+       benches also run at TRIM 0 and 31.
+     - Project rows ``ref_phase_margin_trim_ends``, ``wakeup_trim_ends`` and
+       ``startup_trim_ends`` at every corner.
+   * - C9
+     - A pulse run takes 30 minutes a corner and CI 37 minutes.
+     - minor
+     - A shorter idle gap, the KLU solver, and the judged pulse fired 5 us
+       after the first short ends.
+     - The README records the pulse and CI wall times.
+   * - C10
+     - The trim search was written out five times in each of ``trim``,
+       ``drift`` and ``compliance``, and three decks repeated the same
+       supply, electrode and buffer block.
+     - minor
+     - ``bench/trim_search.inc`` holds the trim bench and the search, the
+       code set by ``alterparam trim`` and ``reset``. ``bench/macro.inc``
+       holds the macro's rig shared by ``pulse``, ``pd`` and ``active``.
+     - ``trim``, ``drift`` and ``compliance`` include the first, ``pulse``,
+       ``pd`` and ``active`` the second.
+   * - C11
+     - The rail-loss bench never requested the short, and left the first
+       ramp out.
+     - minor
+     - The bench drives SHORT through a buffer on the ramping rail.
+     - ``hbridge_rail``: row ``bridge_rail_ramp_charge`` on the charge that
+       VCS feeds through the electrode over every ramp and collapse.
+   * - C12
+     - The level shifters' default drew 1 to 2.4 uA from VCS while its switch
+       was on.
+     - minor
+     - The default takes its current from SINK, and an added NMOS holds the
+       latch once it has acted.
+     - ``hbridge`` with the stimulus removed: row ``bridge_vcs_static``.
+   * - C13
+     - The six leaves were grids of devices joined only by labels.
+     - minor
+     - Every leaf is drawn with wires, supplies at the top and bottom and
+       signal flow from left to right.
+     - Each redraw was compared with its netlist before (sorted devices,
+       sizes and nets); the circuit changes came after. The sink array
+       matches its layout in LVS.
+   * - C14
+     - C_IN's mid node has no DC path, so its stress depends on history.
+     - minor
+     - CMID keeps no DC path (a switch to VDD with a switched well broke the
+       whole-circuit pulse, see the design notes), and its charge is set by
+       the rails alone; every deck's .ic matches its own starting rails.
+     - ``monitor_rails`` ramps and collapses the rails in every order from
+       0 V: row ``monitor_cin_stress_rails`` at slow and fast with VDD at
+       1.62 V and VCSS at 5.5 V.
