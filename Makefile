@@ -73,9 +73,12 @@ layout-png: build/layout/sink_array.gds
 	$(PYTHON_EXE) layout/sink_array_png.py $< doc/sink_array_layout.png 700
 
 # Sweeps too long for CI; their records go to runs/ with the commands that made them
-CROSSING_CORNERS := slow_vcs55 fast_162_vcs45 fast_162_vcs55 ss_rc_low ff_rc_high
-CROSSING_BENCHES := ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
-                    monitor monitor_loop offset pd active pulse
+# corner:VCS; the rail is passed to every bench, because rows held at 4.5 V
+# (the pulse, the offset) would otherwise run there and miss the crossing
+CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_low:4.5 ff_rc_high:5.5
+# longest first, so that the five pulse runs start together
+CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
+                    monitor monitor_loop offset pd active
 
 .PHONY: variations crossings
 
@@ -86,8 +89,9 @@ variations: all
 build/crossings.cases: Makefile
 	@mkdir -p $(@D)
 	@rm -f $@
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner --samples 3" >> $@; \
+	@for bench in $(CROSSING_BENCHES); do for pair in $(CROSSING_CORNERS); do \
+	  corner=$${pair%%:*}; vcs=$${pair#*:}; \
+	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner --at vcs=$$vcs --samples 3" >> $@; \
 	done; done
 
 crossings: all build/crossings.cases

@@ -58,6 +58,7 @@ Vhalf_vcs half_vcs 0 {vcs/2}
 save v(cath) v(anod) v(short) v(vcs) v(ea) v(eb) v(sink) v(half_vdd) v(half_vcs)
 + v(xdut.gpa) v(xdut.gpb) v(xdut.gna) v(xdut.gnb) v(xdut.gs)
 + i(vvcs_meas) i(vdd_meas) i(vel_meas)
++ v(xdut.xlc.x) v(xdut.xlc.xb) v(xdut.xlc.idle) v(xdut.xla.x) v(xdut.xla.xb) v(xdut.xla.idle)
 tran 1n 137u 0 20n
 
 let lo = v(half_vdd)[0]
@@ -144,6 +145,22 @@ meas tran i_vcs_both avg i_shifters from=126u to=135u
 let i_both_peak_ma = 1e3 * i_vcs_both_peak
 let i_both_na = 1e9 * abs(i_vcs_both)
 print i_vcs_static_na i_both_peak_ma i_both_na
+
+* shifter nodes past their wells: below VSS or above VCS. Near 0.65 V the kit's
+* body capacitance turns negative and the transient becomes unstable.
+let well_excursion = 0
+foreach node xdut.xlc.x xdut.xlc.xb xdut.xlc.idle xdut.xla.x xdut.xla.xb xdut.xla.idle
+  let below = -vecmin(v($node))
+  let above = vecmax(v($node) - v(vcs))
+  if below > well_excursion
+    let well_excursion = below
+  end
+  if above > well_excursion
+    let well_excursion = above
+  end
+end
+let well_excursion_mv = 1e3 * well_excursion
+print well_excursion_mv
 .endc
 
 .end

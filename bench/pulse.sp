@@ -2,8 +2,12 @@
 
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
 * needs reltol 2e-4 and trtol 7: at 5e-4, or with trtol 12, Newton settles its
-* latch the wrong way round even with 480 mV at its inputs.
-.option xtrtol=7 reltol=2e-4 klu
+* latch the wrong way round even with 480 mV at its inputs. abstol is 0.1 nA:
+* at 1 pA the branch current of a 0 V source on a gate-only path (the ref's
+* loop probe, the VCS ammeter) never met the tolerance after an edge in the
+* interphase, and the step collapsed. Every current this deck judges is above
+* 1 uA.
+.option xtrtol=7 reltol=2e-4 abstol=1e-10 klu
 
 * supplies, logic on its own rail
 Vdd vdd_src 0 {vdd}

@@ -320,3 +320,16 @@ N 320 650 320 1090 {lab=CMP}
 N 320 900 1000 900 {lab=CMP}
 N 520 970 520 900 {lab=CMP}
 N 520 1030 520 1280 {lab=VSS}
+T {wire estimates on the stack nodes, 2 fF each} -1700 1340 0 0 0.2 0.2 {}
+C {capa.sym} -1680 1420 0 0 {name=CWARX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1680 1390 0 0 {name=l200 sig_type=std_logic lab=ARX}
+C {capa.sym} -1600 1420 0 0 {name=CWGATEX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1600 1390 0 0 {name=l201 sig_type=std_logic lab=GATEX}
+C {capa.sym} -1520 1420 0 0 {name=CWGATEY m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1520 1390 0 0 {name=l202 sig_type=std_logic lab=GATEY}
+C {capa.sym} -1440 1420 0 0 {name=CWDLX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1440 1390 0 0 {name=l203 sig_type=std_logic lab=DLX}
+C {capa.sym} -1360 1420 0 0 {name=CWDONEP m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1360 1390 0 0 {name=l204 sig_type=std_logic lab=DONEP}
+N -1680 1450 -1360 1450 {lab=VSS}
+C {lab_pin.sym} -1360 1450 0 1 {name=l205 sig_type=std_logic lab=VSS}

@@ -33,9 +33,10 @@ T {cross-coupled core} -20 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -660 0 0 {name=MP1 L=2 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -660 0 0 {name=MP2 L=2 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {long and weak, so the core rail wins} 20 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -240 0 0 {name=MN1 L=0.5 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -240 0 0 {name=MN2 L=0.5 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {overpower MP1 and MP2 at VDD = 1.62 V, VCS = 5.5 V} -20 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -240 0 0 {name=MN1 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -240 0 0 {name=MN2 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {overpower MP1 and MP2 at VDD = 1.62 V, VCS = 5.5 V;} -20 -140 0 0 0.2 0.2 {}
+T {no wider, their gate charge kicks X and XB below VSS} -20 -120 0 0 0.2 0.2 {}
 N 20 -760 20 -690 {lab=VCS}
 N 260 -760 260 -690 {lab=VCS}
 N 20 -660 40 -660 {lab=VCS}
@@ -176,3 +177,19 @@ N 80 -360 20 -360 {lab=XB}
 N 120 -330 120 -80 {lab=VSS}
 N 120 -360 140 -360 {lab=VSS}
 C {lab_pin.sym} 140 -360 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -600 0 0 {name=MCXB L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -600 0 0 {name=MCX L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {gate caps, full while their node is low:} 60 -700 0 0 0.2 0.2 {}
+T {keep X and XB within 0.3 V of VSS when IN steps} 60 -685 0 0 0.2 0.2 {}
+N 80 -600 80 -560 {lab=XB}
+N 120 -760 120 -630 {lab=VCS}
+N 120 -570 140 -570 {lab=VCS}
+C {lab_pin.sym} 140 -570 0 1 {name=l30 sig_type=std_logic lab=VCS}
+N 120 -600 140 -600 {lab=VCS}
+C {lab_pin.sym} 140 -600 0 1 {name=l31 sig_type=std_logic lab=VCS}
+N 320 -600 260 -600 {lab=X}
+N 360 -760 360 -630 {lab=VCS}
+N 360 -570 380 -570 {lab=VCS}
+C {lab_pin.sym} 380 -570 0 1 {name=l32 sig_type=std_logic lab=VCS}
+N 360 -600 380 -600 {lab=VCS}
+C {lab_pin.sym} 380 -600 0 1 {name=l33 sig_type=std_logic lab=VCS}

@@ -64,6 +64,20 @@ Default drew from the stimulus rail
    at the fast corner). The ``hbridge`` bench now reads 0.6 to 27 nA from
    VCS with either phase on and the stimulus removed, all of it leakage.
 
+Shifter nodes kicked below VSS
+   With the bench charger fixed and the C_S model mended, the pulse at the
+   slow corner still aborted at 60 us, at the end of the first cathodic
+   phase. A scratch run over that window showed XB of the cathodic shifter
+   0.65 V below VSS when CATH fell: the gate charge of MN1 (W = 6 um) landed
+   on a node of a few fF that MN1 had just released, the same negative body
+   capacitance region as the old default. MN1 and MN2 are now W = 2 um,
+   which still overpowers MP1 and MP2 at 1.62 V against 5.5 V, and a 4 um^2
+   PMOS gate capacitor on X and on XB, at full value while its node is low,
+   halves the step. The ``hbridge`` bench now prints the largest step of X,
+   XB and IDLE past VSS or VCS (row ``shifter_well_excursion``, at most
+   300 mV): 165 to 239 mV over the corners, against 438 to 569 mV before,
+   with the shifter delay at 3.2 to 4.1 ns.
+
 Short and bridge together
    Nothing kept the short open if SHORT and CATH were both high, which
    connects VCS through PB, EB and SB. SHORT is now gated in the core
@@ -359,3 +373,18 @@ Sine clock and looser time steps
    run, but the one full pulse run with it aborted at 4.8 us (with the
    ammeter C_S model of the note above), and it was not tried again. The
    deck keeps KLU alone.
+
+Step collapse in the interphase
+   With the causes above removed, the pulse still aborted in the interphase
+   of the first pulse (58 to 66 us) at one corner or another, also with the
+   first cut's comparator in place, each time at the branch current of a
+   0 V source that carries only gate current (the ref's loop probe, the VCS
+   ammeter). Those currents sit near 1 pA, so at the default abstol of 1 pA
+   their convergence check failed at every step after a clock edge. No
+   device node passed its well in those windows (scratch runs with the
+   well check of the shifter note). The deck now uses abstol = 0.1 nA, far
+   below any current that it judges, and the three cases that had aborted
+   (slow and fast with the final comparator, typical with the first cut's)
+   ran through the interphase. The comparator's stack nodes also got their
+   wire estimates (2 fF each), which they lacked.
+

@@ -101,6 +101,8 @@ proc main {argv} {
     if {$jobs eq ""} { set jobs 4 }
     set root [pwd]
     set cases [read_cases $cases_path]
+    # the commit that the runs simulate; a dirty tree is said so
+    if {[catch {exec git describe --always --dirty} commit]} { set commit "unknown (no git)" }
     set pending $cases
     set running {}
     set done {}
@@ -126,7 +128,7 @@ proc main {argv} {
     }
     set f [open $out_path w]
     puts $f "# [file rootname [file tail $out_path]]\n"
-    puts $f "Written by scripts/record_runs.tcl from $cases_path on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each case names the command that made it; schematic netlists unless a row says extracted.\n"
+    puts $f "Written by scripts/record_runs.tcl from $cases_path on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], at commit $commit. Each case names the command that made it; schematic netlists unless a row says extracted.\n"
     foreach case $cases {
         puts $f [record [dict get $done [lindex $case 0]]]
     }

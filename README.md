@@ -89,14 +89,16 @@ and the C_DL voltage left after the idle gap with the short held
 | Block | Cell | What it does |
 |---|---|---|
 | Reference | `ref` | Two-stage Miller op-amp holding a res_high_po string tap at VREF. TRIM[4:0] picks the tap (-16% at 0, 0% at 16, +15% at 31). PMOS copies feed IREF (44.4 uA), ICASC and IBIAS |
-| Sink array | `sink_array` | 63 cascoded g5v0d10v5 units in binary groups, a master of four units and dummies. A bit switches its group's cascode gates |
-| H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches |
-| Monitor | `monitor` | Capacitive-feedback amplifier, gain 2 from VCSS, with reset, sample switch and C_H |
-| Comparator | `comparator` | StrongARM latch and SR latch, strobed by CLK while CMP_EN is high |
+| Sink array | `sink_array` | 63 cascoded g5v0d10v5 units in binary groups, a master of four units and 16 dummies. A bit switches its group's cascode gates. Drawn in Magic (`layout/sink_array.tcl`), and every bench simulates its extracted netlist |
+| H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches. SHORT is gated by CATH and ANOD, and either NMOS bridge gate holds the short off. Each shifter's default, fed from SINK, turns its switches off when VDD is lost |
+| Monitor | `monitor` | Folded-cascode capacitive-feedback amplifier with an LVT pair, gain 2 from VCSS through two 4 pF MiM capacitors in series, with reset, sample switch and C_H |
+| Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV |
 | Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short |
 
 The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
-nothing but nets. In the benches the sequencer runs in ngspice through
+nothing but nets. The sink array returns its current through its own pin,
+VSS_SINK, so that the ground of C_H and the comparator carries no stimulus
+current. In the benches the sequencer runs in ngspice through
 d_cosim and Icarus Verilog, and each of its outputs reaches the macro through
 a sky130_fd_sc_hd buffer at transistor level.
 
@@ -122,8 +124,12 @@ The PDK is expected under `$PDK_ROOT` (sky130A), with xschem, ngspice 45 (with
 its Icarus Verilog bridge `ivlng.so`), Icarus Verilog and `signoff` on the
 path.
 
-    make pulse    # the whole circuit at typical, two scaled pulses, prints its figures
-    make test     # what CI runs: builds, own tests, then the whole sign-off
+    make pulse        # the whole circuit at typical, two scaled pulses, prints its figures
+    make test         # what CI runs: builds, own tests, then the whole sign-off
+    make layout       # the sink array's GDS from layout/sink_array.tcl (also part of make all)
+    make layout-png   # doc/sink_array_layout.png, needs $PYTHON_EXE with the klayout module
+    make variations   # the pulse at typical with other stimuli, recorded in runs/variations.md
+    make crossings    # each block's benches at the crossings, recorded in runs/crossings.md
 
 `signoff` is the project's sign-off tool and the project needs it. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -138,8 +144,12 @@ means that every failing item is listed in `signoff/pending` with its reason.
 | `rtl/` | the sequencer `raivel_seq` |
 | `bench/` | ngspice testbenches, one for each row group |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the Magic Tcl script of the sink array and its PNG script |
+| `scripts/` | the recorder of the long sweeps |
+| `sweeps/` | the crossing configuration and the variation cases (outside CI) |
+| `runs/` | records of the long sweeps, with the commands that made them |
 | `tests/` | the project's own tests, cases and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |
 
 ## Continuous integration
 
