@@ -73,8 +73,8 @@ layout-png: build/layout/sink_array.gds
 	$(PYTHON_EXE) layout/sink_array_png.py $< doc/sink_array_layout.png 700
 
 # Sweeps too long for CI; their records go to runs/ with the commands that made them
-# corner:VCS; the rail is passed to every bench, because rows held at 4.5 V
-# (the pulse, the offset) would otherwise run there and miss the crossing
+# corner:VCS; the rail is passed to the benches whose rows hold it at 4.5 V
+# (the pulse, the offset), which would otherwise run there and miss the crossing
 CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_low:4.5 ff_rc_high:5.5
 # longest first, so that the five pulse runs start together
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
@@ -91,7 +91,8 @@ build/crossings.cases: Makefile
 	@rm -f $@
 	@for bench in $(CROSSING_BENCHES); do for pair in $(CROSSING_CORNERS); do \
 	  corner=$${pair%%:*}; vcs=$${pair#*:}; \
-	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner --at vcs=$$vcs --samples 3" >> $@; \
+	  case $$bench in pulse|offset) rail="--at vcs=$$vcs" ;; *) rail="" ;; esac; \
+	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner $$rail --samples 3" >> $@; \
 	done; done
 
 crossings: all build/crossings.cases
