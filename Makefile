@@ -74,7 +74,9 @@ layout-png: build/layout/sink_array.gds
 
 # Sweeps too long for CI; their records go to runs/ with the commands that made them
 # corner:VCS; the rail is passed to the benches whose rows hold it at 4.5 V
-# (the pulse, the offset), which would otherwise run there and miss the crossing
+# (the pulse, the offset), which would otherwise run there and miss the crossing;
+# three mismatch samples go only to the benches with sample rows (any other
+# bench would run on a mismatch sample instead of the nominal circuit)
 CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_low:4.5 ff_rc_high:5.5
 # longest first, so that the five pulse runs start together
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
@@ -92,7 +94,8 @@ build/crossings.cases: Makefile
 	@for bench in $(CROSSING_BENCHES); do for pair in $(CROSSING_CORNERS); do \
 	  corner=$${pair%%:*}; vcs=$${pair#*:}; \
 	  case $$bench in pulse|offset) rail="--at vcs=$$vcs" ;; *) rail="" ;; esac; \
-	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner $$rail --samples 3" >> $@; \
+	  case $$bench in dnl|offset|trim) samples="--samples 3" ;; *) samples="" ;; esac; \
+	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner $$rail $$samples" >> $@; \
 	done; done
 
 crossings: all build/crossings.cases

@@ -374,6 +374,24 @@ Sine clock and looser time steps
    ammeter C_S model of the note above), and it was not tried again. The
    deck keeps KLU alone.
 
+Breakpoint-free clock
+   A pulse source puts four breakpoints in every clock period, and ngspice
+   restarts its step small after each one: about 57 time points a period
+   (scratch run of the first 30 us of the pulse at typical, 17,200
+   accepted points, 244 s with device bypass). A clock of the same edges
+   made as 0.9 V (1 + tanh(17.5 sin(2 pi f t))), with no breakpoints, took
+   4,500 points and 42 s. But the full pulse then ended its first anodic
+   phase after 0.2 to 2.1 us, with trapezoidal integration, with Gear, with
+   trapezoidal damping (xmu 0.49 and 0.45), with and without bypass (six
+   scratch runs at typical, schematic). The comparator's output latch
+   (Q, QB) flipped to the set state within one time step of 2.5 to 5 ns
+   while every other node stood still. A scratch deck of the comparator
+   alone, strobed with 480 mV at its inputs, repeats it: its latch flips
+   with the tanh clock, with a 10 ns pulse edge, and with breakpoints at
+   the rising edges only, but not with 2 ns or 0.5 ns pulse edges, and not
+   with the tanh clock at a 0.1 ns maximum step. The flips are numerical,
+   so the deck keeps the pulse clock.
+
 Step collapse in the interphase
    With the causes above removed, the pulse still aborted in the interphase
    of the first pulse (58 to 66 us) at one corner or another, also with the
