@@ -83,10 +83,12 @@ CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbri
                     monitor monitor_loop offset pd active
 
 .PHONY: variations crossings
+# runs side by side, one ngspice thread each
+JOBS ?= 6
 
 variations: all
 	@mkdir -p runs
-	tclsh scripts/record_runs.tcl sweeps/variations.cases runs/variations.md 5
+	tclsh scripts/record_runs.tcl sweeps/variations.cases runs/variations.md $(JOBS)
 
 build/crossings.cases: Makefile
 	@mkdir -p $(@D)
@@ -100,4 +102,4 @@ build/crossings.cases: Makefile
 
 crossings: all build/crossings.cases
 	@mkdir -p runs
-	tclsh scripts/record_runs.tcl build/crossings.cases runs/crossings.md 6
+	tclsh scripts/record_runs.tcl build/crossings.cases runs/crossings.md $(JOBS)
