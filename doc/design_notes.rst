@@ -371,8 +371,8 @@ Sine clock and looser time steps
    (scratch pulse runs at typical, schematic). Both were dropped. Device
    bypass with KLU cut the load time by about a third in a 10 us scratch
    run, but the one full pulse run with it aborted at 4.8 us (with the
-   ammeter C_S model of the note above), and it was not tried again. The
-   deck keeps KLU alone.
+   ammeter C_S model of the note above); its second trial is the note
+   "Device bypass moves the residual" below. The deck keeps KLU alone.
 
 Breakpoint-free clock
    A pulse source puts four breakpoints in every clock period, and ngspice
@@ -391,6 +391,16 @@ Breakpoint-free clock
    the rising edges only, but not with 2 ns or 0.5 ns pulse edges, and not
    with the tanh clock at a 0.1 ns maximum step. The flips are numerical,
    so the deck keeps the pulse clock.
+
+Device bypass moves the residual
+   With the pulse clock, device bypass (``.option bypass=1``) cut the load
+   time by about a quarter (325 s to 244 s for the first 30 us, scratch).
+   The full pulse at typical with it ended the judged anodic phase four
+   strobes later than without it (36.3 us against 35.9 us) and read
+   18.1 mV of residual against 12.6 mV (scratch runs of the same deck,
+   extracted sink array). Bypass reuses a device's last evaluation while
+   its terminals move less than the tolerances, and those errors add up
+   on the monitor's capacitive nodes. The deck does not use it.
 
 Step collapse in the interphase
    With the causes above removed, the pulse still aborted in the interphase

@@ -2,14 +2,7 @@
 # Known-answer checks of the figures that bench/monitor.sp and bench/monitor_rails.sp compute
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set failures 0
-
-proc read_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join $root tests lib.tcl]
 
 # The lines of a deck from the one starting with $first to the one starting with $last
 proc lines_between {text first last} {
@@ -22,40 +15,12 @@ proc lines_between {text first last} {
     return [string range $text [expr {$start + 1}] [expr {$end - 1}]]
 }
 
-# Runs a deck and returns its "name = number" figures as a dict
-proc figures {deck} {
-    set path [file join $::tmpdir [incr ::decks].sp]
-    set file [open $path w]
-    puts $file $deck
-    close $file
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        error "ngspice failed: [string range $log 0 300]"
-    }
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
 proc near {result name value tolerance} {
     expr {[dict exists $result $name] && abs([dict get $result $name] - $value) <= $tolerance}
 }
 
 set tmpdir [file join $root build tests monitor_figures]
 file mkdir $tmpdir
-set decks 0
 set monitor [read_text [file join $root bench monitor.sp]]
 set rails [read_text [file join $root bench monitor_rails.sp]]
 

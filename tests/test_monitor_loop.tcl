@@ -2,14 +2,7 @@
 # Known-answer checks of the loop-gain arithmetic in bench/monitor_loop.sp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set failures 0
-
-proc read_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join $root tests lib.tcl]
 
 # The first Tian formula of a deck, which reads plots ac1 and ac2
 proc formula {text} {
@@ -27,33 +20,6 @@ proc pick {text} {
     return $body
 }
 
-# Runs a deck and returns its "name = number" figures as a dict
-proc figures {deck} {
-    set path [file join $::tmpdir [incr ::decks].sp]
-    set file [open $path w]
-    puts $file $deck
-    close $file
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        error "ngspice failed: [string range $log 0 300]"
-    }
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
 proc expect_error {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "ok   $name"
@@ -65,7 +31,6 @@ proc expect_error {name script} {
 
 set tmpdir [file join $root build tests monitor_loop]
 file mkdir $tmpdir
-set decks 0
 set bench [read_text [file join $root bench monitor_loop.sp]]
 set ideal [read_text [file join $root tests cases loop_ideal.sp]]
 

@@ -2,14 +2,7 @@
 # Known-answer checks of the settling time in bench/settling.inc (wake and startup)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set failures 0
-
-proc read_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join $root tests lib.tcl]
 
 # Runs the template with a current source and a start time, returns the figure or ""
 proc settle {source from {figure "set settle_figure = t_test_us"}} {
@@ -26,15 +19,6 @@ proc settle {source from {figure "set settle_figure = t_test_us"}} {
     return [list $status ""]
 }
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
 proc expect {name source from want} {
     lassign [settle $source $from] status value
     check "$name: $value us, expected $want" {$status == 0 && $value ne "" && abs($value - $want) < 0.01}
@@ -47,7 +31,6 @@ proc refuse {name source from {figure "set settle_figure = t_test_us"}} {
 
 set tmpdir [file join $root build tests settling]
 file mkdir $tmpdir
-set decks 0
 set template [read_text [file join $root tests cases settling_wave.sp]]
 
 # 700 uA with a 1 us time constant from 2 us enters the 2% band after ln(50) = 3.912 us
