@@ -275,9 +275,14 @@ row of ``signoff/raivel.toml`` or a recorded run.
    * - C9
      - A pulse run takes 30 minutes a corner and CI 37 minutes.
      - minor
-     - A shorter idle gap, the KLU solver, and the judged pulse fired 5 us
-       after the first short ends.
-     - The README records the pulse and CI wall times.
+     - Not fixed. The judged pulse is fired 5 us after the first short
+       ends, and the deck uses KLU. A breakpoint-free clock (four times
+       fewer time points) and device bypass (a quarter less load time)
+       were tried and dropped: the first made the comparator's output
+       latch flip in single large steps, the second moved the residual by
+       5.5 mV (design notes).
+     - The README records the pulse and CI wall times; the run time stays
+       open in ``signoff/pending`` (``pulse_run_time``).
    * - C10
      - The trim search was written out five times in each of ``trim``,
        ``drift`` and ``compliance``, and three decks repeated the same

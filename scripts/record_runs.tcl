@@ -77,7 +77,8 @@ proc record {job} {
     set rows [row_lines $output]
     set text [run_log_text [file join [dict get $job out] spec]]
     set figures [printed_figures $text]
-    foreach line [regexp -all -inline -line {^.*(Timestep too small|aborted|rror).*$} $output] {
+    # whole words only: a figure such as pretrim_error_pct is no error
+    foreach line [regexp -all -inline -line {^.*(?:[Tt]imestep too small|\maborted\M|\m(?:[Ee]rror|ERROR)\M).*$} $output] {
         lappend lines "Miss: [string trim $line]" ""
     }
     if {[dict get $job status]} {

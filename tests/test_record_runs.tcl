@@ -50,6 +50,18 @@ foreach want {"## code" "Miss: pulse tt: ngspice: doAnalyses: TRAN:  Timestep to
     }
 }
 
+# a figure whose name holds "error" is no miss; an ngspice error line is
+set job [dict create name trim command {signoff sim x trim} out /nonexistent \
+    output "trim tt: trim_code=29, fs_error_pct=0.19, pretrim_error_pct=-11.6\nError: measure t_c1 out of interval\nrow fs_trimmed, met" \
+    status 0]
+set text [record $job]
+check "figure line kept out of the misses" [string first "Miss: trim tt" $text] -1
+check "no bare group match" [string first "Miss: rror" $text] -1
+if {[string first "Miss: Error: measure t_c1 out of interval" $text] < 0} {
+    puts "FAIL record lacks the ngspice error line"
+    incr failures
+}
+
 if {$failures} {
     puts "$failures failed"
     exit 1
