@@ -240,8 +240,8 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - Equal droop means equal charge only for a linear C_S. A class-II part
        at 8%/V gives about 9.6 mV of residual.
      - serious
-     - The datasheet limits C_S's voltage coefficient to 4%/V, and the pulse
-       bench's C_S has that coefficient.
+     - The pulse bench's C_S has a coefficient of -4%/V, the bound that the
+       datasheet (not written yet) is to give, and the goal holds with it.
      - ``pulse``: the rows ``residual_pulse`` and the goal are judged with
        the charge-defined C_S.
    * - C5

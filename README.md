@@ -32,57 +32,91 @@ pulse.
 
 ## Results
 
-All figures are from the schematic netlists (no layout is extracted yet),
-from the CI run of `make test` on a clean clone on 2026-12-21, over the corners tt (1.8 V,
-27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R
-and C). Mismatch rows run 30 fixed seeds at each corner. The worst value is
-given with where it occurred.
+All figures below come from one run, the CI run of `make test` on a clean
+clone of commit 19baa59 on 2026-12-21 (`.ci/run`, empty HOME, exit 0,
+`SIGNOFF OPEN`), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Mismatch rows run
+30 fixed seeds at each corner. The sink array is simulated from its
+extracted layout (Magic, capacitance only) in every bench that holds it
+(`dnl`, `trim`, `drift`, `compliance`, `wake`, `startup`, `pd`, `active`,
+`pulse`); every other cell is simulated from its schematic. The Netlist
+column says which. The worst value is given with where it occurred.
 
-| Row | Bench | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| DNL, 64 codes, 2 V sink, mismatch | `dnl` | 0.5 LSB | 0.315 LSB | slow, sample 5 | met |
-| INL (stretch) | `dnl` | 0.5 LSB | 0.242 LSB | slow, sample 21 | met |
-| Full scale after trim | `trim` | 2% | 0.61% | tt, 1.62 V | met |
-| Full scale before trim (TRIM = 16) | `trim` | reported | -11.9% to +15.8% | slow to fast | reported |
-| Trimmed drift over 0 to 70 C (stretch) | `drift` | 3% | 2.24% | slow | met |
-| Compliance, 2 V to 0.8 V sink, trimmed | `compliance` | 1% | 0.054% | slow | met |
-| Wake-up to within 2% | `wake` | 20 us | 5.93 us | slow | met |
-| Start-up from VDD ramp | `startup` | 20 us | 3.45 us | slow | met |
-| Power-down current, both rails | `pd` | 500 nA | 169 nA | fast | met |
-| Active current, both rails | `active` | 160 uA | 106.7 uA | tt | met |
-| Whole-circuit cathodic current | `pulse` | 665 to 735 uA | 697.6 uA | tt | met |
-| Whole-circuit residual on C_DL | `pulse` | 25 mV | 1.56 mV | fast | met |
-| Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 0.997 | fast (1.003 at slow) | met |
-| Monitor and comparator offset as residual | `offset` | 25 mV | 14.56 mV | slow, sample 6 | met |
-| Goal: residual_pulse + residual_offset | | 25 mV | 16.1 mV | | met |
-| V-to-I loop phase margin | `ref_loop` | 50 deg | 86.3 deg | fast | met |
-| Monitor loop phase margin | `monitor_loop` | 50 deg | 62.3 deg | slow | met |
-| Model agreement, sequencer bench, flow | | | | | not built, pending |
+| Row | Bench | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| DNL, 64 codes, 2 V sink, mismatch | `dnl` | 0.5 LSB | 0.275 LSB | slow, sample 5 | sink array extracted | met |
+| INL (stretch) | `dnl` | 0.5 LSB | 0.167 LSB | slow, sample 14 | sink array extracted | met |
+| Full scale after trim | `trim` | 2% | 0.51% | fast, 1.62 V | sink array extracted | met |
+| Full scale before trim (TRIM = 16) | `trim` | reported | -11.65% to +16.0% | slow to fast | sink array extracted | reported |
+| Trimmed drift over 0 to 70 C (stretch) | `drift` | 3% | 2.26% | slow | sink array extracted | met |
+| Compliance, 2 V to 0.8 V sink, trimmed | `compliance` | 1% | 0.053% | slow | sink array extracted | met |
+| Wake-up to within 2% | `wake` | 20 us | 6.80 us | slow | sink array extracted | met |
+| Start-up from VDD ramp | `startup` | 20 us | 4.47 us | slow | sink array extracted | met |
+| Power-down current, both rails | `pd` | 500 nA | 201 nA | fast | sink array extracted | met |
+| Active current, both rails | `active` | 160 uA | 107.9 uA | tt | sink array extracted | met |
+| Whole-circuit cathodic current | `pulse` | 665 to 735 uA | 699.3 uA | tt | sink array extracted | met |
+| Whole-circuit residual on C_DL | `pulse` | 25 mV | 15.9 mV | fast (12.6 tt, 10.0 slow) | sink array extracted | met |
+| Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 1.029 | fast (1.023 slow) | sink array extracted | met |
+| Monitor and comparator offset as residual | `offset` | 25 mV | 3.92 mV | tt, sample 1 (90 samples) | schematic | met |
+| Goal: residual_pulse + residual_offset | | 25 mV | 19.8 mV | | | met |
+| V-to-I loop phase margin | `ref_loop` | 50 deg | 70.0 deg | fast | schematic | met |
+| Monitor loop phase margin | `monitor_loop` | 50 deg | 62.2 deg | slow | schematic | met |
+| Model agreement, sequencer bench, flow | | | | | | not built, pending |
 
-Rows of our own, from the design review and the block benches:
+Rows of our own, from the design reviews and the block benches:
 
-| Row | Bench | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Saturation margin at a 0.8 V sink | `compliance` | at least 50 mV | 61.7 mV | slow | met |
-| Trimmed full scale with mismatch | `trim` | 2% | 2.23% | slow, sample 28 | missed, pending |
-| MiM stress, powered down and VDD lost | `pd` | 5.0 V | 2.55 V | fast | met |
-| MiM stress during the pulse | `pulse` | 5.0 V | 4.10 V | fast | met |
-| VCS current at the phase edges | `pulse` | 5 mA | 3.15 mA | tt | met |
-| Bridge switch on-resistance | `hbridge` | 100 ohm | 52.8 ohm | slow | met |
-| Lowest SINK voltage, cathodic end | `hbridge` | at least 0.8 V | 2.37 V | slow | met |
-| Bridge gate-source voltage | `hbridge` | 5.5 V | 5.4995 V | fast | met |
-| Level shifter delay | `hbridge` | 50 ns | 3.45 ns | slow | met |
-| Bridge current bypassing the electrode at an edge | `hbridge` | 5 mA | 2.35 mA | fast | met |
-| Bridge power-down current | `hbridge` | 150 nA | 33.2 nA | fast | met |
-| Electrode current with VDD lost | `hbridge_rail` | 100 nA | 3.33 nA | fast, VCS 5.5 V | met |
-| Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | met |
-| Hold droop over 450 us | `monitor` | 1 mV | 0.26 mV | fast | met |
-| Monitor time constant | `monitor_loop` | 50 ns | 44.9 ns | slow | met |
-| Monitor and comparator power-down | `monitor` | 70 nA | 1.35 nA | fast | met |
+| Row | Bench | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Saturation margin at a 0.8 V sink | `compliance` | at least 50 mV | 64.3 mV | slow | sink array extracted | met |
+| Trimmed full scale with mismatch | `trim` | 2% | 0.63% | fast, sample 22 | sink array extracted | met |
+| V-to-I phase margin at TRIM 0 and 31 | `ref_loop` | 50 deg | 66.7 deg | fast, TRIM 0 | schematic | met |
+| Wake-up at TRIM 0 and 31 | `wake` | 20 us | 6.92 us | slow, TRIM 0 | sink array extracted | met |
+| Start-up at TRIM 0 and 31 | `startup` | 20 us | 4.67 us | slow, TRIM 31 | sink array extracted | met |
+| MiM stress, powered down and VDD lost | `pd` | 5.0 V | 2.56 V | fast | sink array extracted | met |
+| MiM stress during the pulse | `pulse` | 5.0 V | 2.00 V | fast | sink array extracted | met |
+| VCS current at the phase edges | `pulse` | 5 mA | 2.74 mA | tt | sink array extracted | met |
+| Bridge switch on-resistance | `hbridge` | 100 ohm | 52.7 ohm | slow | schematic | met |
+| Lowest SINK voltage, cathodic end | `hbridge` | at least 0.8 V | 2.37 V | slow | schematic | met |
+| Bridge gate-source voltage | `hbridge` | 5.5 V | 5.4995 V | fast | schematic | met |
+| Level shifter delay | `hbridge` | 50 ns | 4.08 ns | slow | schematic | met |
+| Bridge current bypassing the electrode at an edge | `hbridge` | 5 mA | 2.19 mA | fast | schematic | met |
+| Bridge power-down current | `hbridge` | 150 nA | 61.9 nA | fast | schematic | met |
+| VCS current with a switch on, stimulus removed | `hbridge` | 50 nA | 26.9 nA | fast | schematic | met |
+| VCS current with SHORT and CATH both high | `hbridge` | 50 nA | 26.8 nA | fast | schematic | met |
+| VCS current at the SHORT and CATH edge | `hbridge` | 5 mA | 0.89 mA | fast | schematic | met |
+| Shifter nodes past their wells | `hbridge` | 300 mV | 239 mV | slow | schematic | met |
+| Electrode current with VDD lost | `hbridge_rail` | 100 nA | 0.87 nA | fast, VCS 5.5 V | schematic | met |
+| Electrode charge over VDD ramps and collapses | `hbridge_rail` | 0.0125 nC | 0.0002 nC | slow, VCS 5.5 V | schematic | met |
+| Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | schematic | met |
+| C_IN stress over rail ramps in every order | `monitor_rails` | 5.0 V | 2.59 V | fast, VDD 1.62 V, VCSS 5.5 V | schematic | met |
+| Hold droop over 450 us | `monitor` | 1 mV | 0.068 mV | fast | schematic | met |
+| Monitor tail headroom, largest droop | `monitor` | at least 0.3 V | 0.60 V | slow | schematic | met |
+| Monitor saturation margin, largest droop | `monitor` | at least 50 mV | 178 mV | tt | schematic | met |
+| Monitor gain error, largest droop | `monitor` | 5% | 0.36% | slow | schematic | met |
+| Monitor time constant | `monitor_loop` | 50 ns | 40.7 ns | slow | schematic | met |
+| Monitor and comparator offset, 3 sigma of 30 samples | `offset` | 12 mV | 6.31 mV | slow | schematic | met |
+| Comparator kickback (stretch) | `offset` | reported | -1.22 mV | tt | schematic | reported |
+| Monitor and comparator power-down | `monitor` | 70 nA | 5.2 nA | fast | schematic | met |
+
+The sink array alone has its own configuration, `signoff/sink_array.toml`:
+in the same CI run it ended `SIGNOFF PASS` (Magic DRC and the kit's
+KLayout deck clean, Netgen LVS matched, capacitance extracted, 41,989 um2,
+its layout fault caught by LVS).
 
 The pulse bench also prints the first pulse's residual (`residual_first_mv`)
 and the C_DL voltage left after the idle gap with the short held
-(`vdl_gap_mv`).
+(`vdl_gap_mv`). An earlier `signoff sim` run of the pulse at typical read
+4.2 mV of residual (charge ratio 1.009), with the schematic sink array and
+its wire estimates, C_S as a charge-defined capacitor, the default abstol
+and no wire estimates on the comparator's stack nodes. What moved the
+figure to 12.6 mV (the judged anodic phase 0.6 us longer) is not pinned
+down; the design note on device bypass shows that it moves by a few
+strobe steps with the solver's settings.
+
+Longer sweeps, outside CI, with the commit and command of each case:
+`runs/variations.md` (the pulse at typical with another code, another
+electrode, both, FIRE inside a pulse, reset in the anodic phase) and
+`runs/crossings.md` (every block bench and the pulse at the crossings).
 
 ## Blocks
 
@@ -154,11 +188,23 @@ means that every failing item is listed in `signoff/pending` with its reason.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing from Debian, and runs
-`make test`.
+`make test`: the sequencer testbench, the Tcl tests of our own measurement
+code, then `signoff run` on every configuration in `signoff/`.
 
-On a clean clone with 8 cores, `.ci/run` took 37 minutes (2026-12-21). Of
-that, the sign-off's spec check took 2,178 s, most of it the three
-whole-circuit pulse runs of about 30 minutes each, and the fault stage took
-56 s (the planted fault reran `active_current` at typical and was caught at
-206 uA). The own tests and the build take under a minute. CI aims at 30
-minutes, so the pulse bench is the item to speed up.
+On a clean clone of commit 19baa59 with an empty HOME on 8 cores,
+`.ci/run` took 4,579 s (76 minutes, 2026-12-21) and exited 0. Five other
+whole-circuit pulse runs (the variations and the crossings) shared the
+machine for the whole of it. Of that time:
+
+| Stage | Wall time |
+|---|---|
+| build and own tests | under 1 minute |
+| `signoff run signoff/raivel.toml`, clean run (spec check) | 4,426 s |
+| its fault stage (the planted fault reran `active_current` at typical, caught at 210 uA) | 124 s |
+| `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 27 s |
+
+The three whole-circuit pulse runs start about 11 minutes into the spec
+check, after the mismatch benches, and then took about 65 minutes side
+by side with the five other pulse runs. CI aims at 30 minutes, and a pulse run at 15;
+neither is met (`pulse_run_time` in `signoff/pending`, and the design
+notes on the clock and on device bypass).
