@@ -216,10 +216,13 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - serious
      - The default device is short and sits on SINK, and IDLE is driven in
        both states, so no shifter node can pass its well.
-     - ``pulse`` at the crossing runs to the end; ``make variations``
-       (another code, another electrode, both, FIRE inside a pulse, reset
-       in the anodic phase) and ``make crossings`` are recorded in
-       ``runs/``.
+     - ``pulse`` at the crossing (fast, 1.62 V, VCS 5.5 V) runs to the
+       end (21.1 mV of residual, a crossing and not a sign-off corner);
+       ``make variations`` (another code, another electrode, both, FIRE
+       inside a pulse, reset in the anodic phase) and ``make crossings``
+       are recorded in ``runs/``, with no abort in any case that finished.
+       Two variations first hit the bench's 60-minute time-out and were
+       run again with 90 minutes (``runs/variations_rerun.md``).
    * - C2
      - The monitor has 0.16 V across its tail at the slow corner, a cascode in
        triode and loads that leave saturation near VOUT = 1.3 V.

@@ -113,10 +113,31 @@ figure to 12.6 mV (the judged anodic phase 0.6 us longer) is not pinned
 down; the design note on device bypass shows that it moves by a few
 strobe steps with the solver's settings.
 
-Longer sweeps, outside CI, with the commit and command of each case:
-`runs/variations.md` (the pulse at typical with another code, another
-electrode, both, FIRE inside a pulse, reset in the anodic phase) and
-`runs/crossings.md` (every block bench and the pulse at the crossings).
+Longer sweeps, outside CI, with the commit and command of each case
+(sink array extracted, other cells schematic):
+
+- `runs/variations.md` (`make variations JOBS=2`): the pulse at typical
+  with another code, another electrode, both, FIRE inside a pulse and
+  reset in the anodic phase. Every case that finished ran to the end with
+  no abort. FIRE inside a pulse is ignored (12.6 mV, as without it); code
+  40 with a 1 kohm, 20 nF electrode leaves 30.8 mV (charge ratio 1.040,
+  0.62 nC on the smaller C_DL); reset at 200 us ends the anodic phase
+  early, as the sequencer is meant to (259 mV, ratio 0.47). Code 40 alone
+  and the other electrode alone hit the 60-minute time-out that the bench
+  then had; they were run again with 90 minutes
+  (`runs/variations_rerun.md`).
+- `runs/crossings.md` (`make crossings JOBS=3`): every block bench and the
+  pulse at the crossings (slow and cold at VCS 5.5 V, fast and hot at
+  1.62 V with VCS 4.5 V and 5.5 V, ss with low R and C, ff with high R and
+  C). All 70 cases ran to the end. The pulse's residual is 7.2, 20.7,
+  21.1, 15.0 and 10.1 mV there (charge ratio 1.016 to 1.038); its
+  untrimmed amplitude misses 665 to 735 uA away from typical, which is
+  why that row is held at typical. Two project rows miss, both in
+  `signoff/pending`: the monitor's time constant at ff with high R and C
+  (50.8 ns against 50), and the 3-sigma offset over the crossings' three
+  samples (-12.7 mV against 12) at three crossings. The `dnl` cases say
+  "no figure was printed" because that bench's figures come from its
+  post script, which the recorder does not read; their rows are listed.
 
 ## Blocks
 
