@@ -150,6 +150,9 @@ print i_vcs_static_na i_both_peak_ma i_both_na
 * body capacitance turns negative and the transient becomes unstable.
 let well_excursion = 0
 foreach node xdut.xlc.x xdut.xlc.xb xdut.xlc.idle xdut.xla.x xdut.xla.xb xdut.xla.idle
+* a node that is not there leaves 1 MV here, which fails the row
+  let below = 1e6
+  let above = 1e6
   let below = -vecmin(v($node))
   let above = vecmax(v($node) - v(vcs))
   if below > well_excursion
