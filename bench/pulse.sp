@@ -44,6 +44,8 @@ Bcharge_on charge_on 0 v = max(v(charge_ctl), v(power_on))
 
 * electrode: EB - C_DL - R_S - EA
 .param rs=2k cdl=50n
+* R_S for the control section, which reads the electrode current through it
+.csparam rs_ohm={rs}
 Cdl eb ndl {cdl}
 Rs ndl ea {rs}
 
@@ -109,7 +111,7 @@ save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_
 tran 50n 232u
 
 let vdl = v(ndl) - v(eb)
-let i_el = (v(ndl) - v(ea)) / 2k
+let i_el = (v(ndl) - v(ea)) / rs_ohm
 let i_vcs = abs(i(vvcs_meas))
 let vth = 0.5 * v(vdd_src)[0]
 

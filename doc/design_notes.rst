@@ -402,6 +402,13 @@ Device bypass moves the residual
    its terminals move less than the tolerances, and those errors add up
    on the monitor's capacitive nodes. The deck does not use it.
 
+Electrode current read through a fixed 2 kohm
+   The pulse bench divided the R_S voltage by 2 kohm even when the
+   variations set R_S to 1 kohm, so those cases read half the cathodic
+   current (350 uA at full scale, runs/variations_rerun.md). Residual and
+   charge ratio do not use that figure. The bench now takes R_S from its
+   parameter (.csparam); the variations were not run again after it.
+
 Step collapse in the interphase
    With the causes above removed, the pulse still aborted in the interphase
    of the first pulse (58 to 66 us) at one corner or another, also with the

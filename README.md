@@ -125,7 +125,12 @@ Longer sweeps, outside CI, with the commit and command of each case
   early, as the sequencer is meant to (259 mV, ratio 0.47). Code 40 alone
   and the other electrode alone hit the 60-minute time-out that the bench
   then had; they were run again with 90 minutes
-  (`runs/variations_rerun.md`).
+  (`runs/variations_rerun.md`: code 40 leaves 10.5 mV, the other electrode
+  31.3 mV, charge ratio 1.026). In both records the cases with the 1 kohm
+  electrode read half the true cathodic current (350 and 222 uA): the
+  bench then divided the R_S voltage by a fixed 2 kohm. It now reads R_S
+  from its parameter; the residuals and charge ratios, which do not use
+  that current, stand, and those cases were not run again.
 - `runs/crossings.md` (`make crossings JOBS=3`): every block bench and the
   pulse at the crossings (slow and cold at VCS 5.5 V, fast and hot at
   1.62 V with VCS 4.5 V and 5.5 V, ss with low R and C, ff with high R and
