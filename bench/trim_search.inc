@@ -4,50 +4,12 @@
 .param trim=16
 
 Vdd VDD 0 {vdd}
-Vref VREFS 0 0.6
-Rref VREFS VREF 10k
-Cref VREF 0 1p
-
-* enable and full-scale code
+* enabled at full scale, the trim code from the parameter trim
+.param code=63
 Ven ENS 0 {vdd}
-Ren ENS EN {rlogic}
-Vb5 BS5 0 {vdd}
-Vb4 BS4 0 {vdd}
-Vb3 BS3 0 {vdd}
-Vb2 BS2 0 {vdd}
-Vb1 BS1 0 {vdd}
-Vb0 BS0 0 {vdd}
-Rb5 BS5 B5 {rlogic}
-Rb4 BS4 B4 {rlogic}
-Rb3 BS3 B3 {rlogic}
-Rb2 BS2 B2 {rlogic}
-Rb1 BS1 B1 {rlogic}
-Rb0 BS0 B0 {rlogic}
-
-* trim code from the parameter trim
-Vt4 TS4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
-Vt3 TS3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-Vt2 TS2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-Vt1 TS1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-Vt0 TS0 0 {vdd*(trim-2*floor(trim/2))}
-Rt4 TS4 T4 {rlogic}
-Rt3 TS3 T3 {rlogic}
-Rt2 TS2 T2 {rlogic}
-Rt1 TS1 T1 {rlogic}
-Rt0 TS0 T0 {rlogic}
-
-Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
-Xsink VDD 0 EN B5 B4 B3 B2 B1 B0 IREF ICASC SINK sink_array
-XMB IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-Vsink SINK 0 2
-
-* The self-biased loop also has an off state, and Newton from 0 V finds neither
-* state reliably. These are its on-state voltages at every corner. The pass gate
-* and the load biases sit a fixed drop under VDD, and T0 follows the chosen tap.
-.nodeset v(xref.pg)={vdd-1.19} v(xref.cx)={vdd-1.19} v(xref.pb)={vdd-1.05} v(xref.pbt)={vdd-1.02}
-.nodeset v(xref.tail)=1.3 v(xref.n1)=0.62 v(xref.cz)=0.62 v(xref.n1d)=0.61 v(xref.nb)=0.7 v(xref.nbs)=0.064
-.nodeset v(xref.sy)=0.01 v(xref.t0)={0.6*(0.84+0.01*trim)/0.84} v(xref.fb)=0.6 v(xref.fbt)=0.6
-.nodeset v(iref)=1.11 v(icasc)=1.37 v(ibias)=0.72
+.include ref_codes.inc
+.include ref_rig.inc
+.include ref_nodeset.inc
 
 * the corner's supply as a voltage
 Bvdd VDDROW 0 V={vdd}

@@ -29,7 +29,7 @@ C {lab_pin.sym} -1420 200 0 0 {name=l6 lab=ARM}
 C {lab_wire.sym} -1380 50 3 0 {name=l7 lab=GATEX}
 C {lab_wire.sym} -1380 150 3 0 {name=l8 lab=GATEY}
 C {lab_wire.sym} -1300 -230 0 0 {name=l9 lab=CLKN}
-C {capa.sym} -1640 -200 0 0 {name=CWCLK m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1640 -200 0 0 {name=CWCLK m=1 value=20f device="wire estimate"}
 T {wire estimate} -1780 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1640 -170 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 -300 0 0 {name=MSTRP L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -147,7 +147,7 @@ T {long for leakage} 410 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1120 0 0 {name=MOUTN L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {drives the sequencer input} 340 1190 0 0 0.2 0.2 {}
 C {lab_wire.sym} 100 1050 0 0 {name=l61 lab=QB}
-C {capa.sym} 520 1000 0 0 {name=CWCMP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 520 1000 0 0 {name=CWCMP m=1 value=20f device="wire estimate"}
 T {wire estimate} 540 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1540 -300 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} -1380 -300 0 1 {name=l63 lab=VDD}
@@ -320,16 +320,17 @@ N 320 650 320 1090 {lab=CMP}
 N 320 900 1000 900 {lab=CMP}
 N 520 970 520 900 {lab=CMP}
 N 520 1030 520 1280 {lab=VSS}
-T {wire estimates on the stack nodes, 2 fF each} -1700 1340 0 0 0.2 0.2 {}
-C {capa.sym} -1680 1420 0 0 {name=CWARX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire estimates on the stack nodes, 2 fF each:} -1700 1325 0 0 0.2 0.2 {}
+T {a short local wire and the shared diffusion of two stacked devices} -1700 1340 0 0 0.2 0.2 {}
+C {capa.sym} -1680 1420 0 0 {name=CWARX m=1 value=2f device="wire estimate"}
 C {lab_pin.sym} -1680 1390 0 0 {name=l200 sig_type=std_logic lab=ARX}
-C {capa.sym} -1600 1420 0 0 {name=CWGATEX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1600 1420 0 0 {name=CWGATEX m=1 value=2f device="wire estimate"}
 C {lab_pin.sym} -1600 1390 0 0 {name=l201 sig_type=std_logic lab=GATEX}
-C {capa.sym} -1520 1420 0 0 {name=CWGATEY m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1520 1420 0 0 {name=CWGATEY m=1 value=2f device="wire estimate"}
 C {lab_pin.sym} -1520 1390 0 0 {name=l202 sig_type=std_logic lab=GATEY}
-C {capa.sym} -1440 1420 0 0 {name=CWDLX m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1440 1420 0 0 {name=CWDLX m=1 value=2f device="wire estimate"}
 C {lab_pin.sym} -1440 1390 0 0 {name=l203 sig_type=std_logic lab=DLX}
-C {capa.sym} -1360 1420 0 0 {name=CWDONEP m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1360 1420 0 0 {name=CWDONEP m=1 value=2f device="wire estimate"}
 C {lab_pin.sym} -1360 1390 0 0 {name=l204 sig_type=std_logic lab=DONEP}
 N -1680 1450 -1360 1450 {lab=VSS}
 C {lab_pin.sym} -1360 1450 0 1 {name=l205 sig_type=std_logic lab=VSS}

@@ -180,7 +180,8 @@ C {lab_pin.sym} 140 -360 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -600 0 0 {name=MCXB L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -600 0 0 {name=MCX L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {gate caps, full while their node is low:} 60 -700 0 0 0.2 0.2 {}
-T {keep X and XB within 0.3 V of VSS when IN steps} 60 -685 0 0 0.2 0.2 {}
+T {keep X and XB within 0.3 V of VSS when IN steps;} 60 -685 0 0 0.2 0.2 {}
+T {W 2 L 2: about 12 fF of thick gate each (hbridge: 165 to 239 mV)} 60 -670 0 0 0.2 0.2 {}
 N 80 -600 80 -560 {lab=XB}
 N 120 -760 120 -630 {lab=VCS}
 N 120 -570 140 -570 {lab=VCS}

@@ -18,7 +18,7 @@ T {bias} -1440 -520 0 0 0.3 0.3 {}
 T {1 uA units: W 1 L 2 NMOS, W 1 L 1 PMOS} -1440 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 360 0 0 {name=MBIAS L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=10 model=nfet_01v8 spiceprefix=X}
 T {IBIAS diode, ten units} -1340 420 0 0 0.2 0.2 {}
-C {capa.sym} -1420 360 0 0 {name=CWBIAS m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -1420 360 0 0 {name=CWBIAS m=1 value=50f device="wire estimate"}
 T {wire estimate} -1480 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1160 360 0 0 {name=MOFFBIAS L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {off-state clamps, 0.5 um for leakage} -1240 480 0 0 0.2 0.2 {}
@@ -49,7 +49,7 @@ T {LVT leaves the tail 0.3 V at VREF} -420 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -240 0 1 {name=MINM L=0.35 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {11 uA each, weak inversion for gm} 150 -170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 60 -320 0 0 {name=l8 lab=TAIL}
-C {capa.sym} -220 -160 0 0 {name=CWREF m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -220 -160 0 0 {name=CWREF m=1 value=20f device="wire estimate"}
 T {wire estimate} -300 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -220 -130 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 140 -240 0 1 {name=l10 lab=INM}
@@ -76,7 +76,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 -420 0 0 {name=MOFFOUT L=0.5 W=0.42 nf=1 ad=0
 C {lab_pin.sym} 500 -420 0 0 {name=l20 lab=EN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=CM model=cap_mim_m3_1 W=25.64 L=25.64 MF=1 spiceprefix=X}
 T {1.3 pF, VOUT matched to VHOLD} 480 330 0 0 0.2 0.2 {}
-C {capa.sym} 700 240 0 0 {name=CWOUT m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 240 0 0 {name=CWOUT m=1 value=20f device="wire estimate"}
 T {wire estimate} 720 200 0 0 0.2 0.2 {}
 T {capacitive feedback} 700 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -420 2 0 {name=CINA model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
@@ -86,7 +86,7 @@ T {4 pF, C_IN half} 830 -265 0 0 0.2 0.2 {}
 C {lab_wire.sym} 800 -310 3 0 {name=l21 lab=CMID}
 T {no DC path: MiM plates only, so no junction can clamp it} 820 -340 0 0 0.2 0.2 {}
 C {lab_wire.sym} 880 -120 0 0 {name=l22 lab=INM}
-C {capa.sym} 640 -420 0 0 {name=CWSENSE m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 640 -420 0 0 {name=CWSENSE m=1 value=50f device="wire estimate"}
 T {wire estimate} 600 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 -390 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -60 0 0 {name=CF model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1440 80 0 0 {name=l37 lab=SAMPLE}
 C {lab_pin.sym} 1680 80 0 1 {name=l38 lab=SAMPLEB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 280 0 0 {name=CH model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 T {2 pF hold} 1700 360 0 0 0.2 0.2 {}
-C {capa.sym} 1880 280 0 0 {name=CWHOLD m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1880 280 0 0 {name=CWHOLD m=1 value=20f device="wire estimate"}
 T {wire estimate} 1860 380 0 0 0.2 0.2 {}
 T {controls} 1180 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 240 0 0 {name=MSINVP L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}

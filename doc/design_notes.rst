@@ -75,8 +75,9 @@ Shifter nodes kicked below VSS
    PMOS gate capacitor on X and on XB, at full value while its node is low,
    halves the step. The ``hbridge`` bench now prints the largest step of X,
    XB and IDLE past VSS or VCS (row ``shifter_well_excursion``, at most
-   300 mV): 165 to 239 mV over the corners, against 438 to 569 mV before,
-   with the shifter delay at 3.2 to 4.1 ns.
+   300 mV): 165 to 239 mV over the corners in the CI run of commit
+   19baa59, against 438 to 569 mV in scratch ``hbridge`` runs before the
+   change, with the shifter delay at 3.2 to 4.1 ns.
 
 Short and bridge together
    Nothing kept the short open if SHORT and CATH were both high, which
@@ -382,8 +383,9 @@ Breakpoint-free clock
    made as 0.9 V (1 + tanh(17.5 sin(2 pi f t))), with no breakpoints, took
    4,500 points and 42 s. But the full pulse then ended its first anodic
    phase after 0.2 to 2.1 us, with trapezoidal integration, with Gear, with
-   trapezoidal damping (xmu 0.49 and 0.45), with and without bypass (six
-   scratch runs at typical, schematic). The comparator's output latch
+   trapezoidal damping (xmu 0.49 and 0.45), with and without bypass (five
+   scratch runs at typical, schematic; a sixth, Gear without bypass, was
+   stopped unfinished). The comparator's output latch
    (Q, QB) flipped to the set state within one time step of 2.5 to 5 ns
    while every other node stood still. A scratch deck of the comparator
    alone, strobed with 480 mV at its inputs, repeats it: its latch flips
@@ -399,8 +401,9 @@ Device bypass moves the residual
    strobes later than without it (36.3 us against 35.9 us) and read
    18.1 mV of residual against 12.6 mV (scratch runs of the same deck,
    extracted sink array). Bypass reuses a device's last evaluation while
-   its terminals move less than the tolerances, and those errors add up
-   on the monitor's capacitive nodes. The deck does not use it.
+   its terminals move less than the tolerances; where that error enters
+   the trip was not traced (the monitor's capacitive nodes, which
+   integrate, are the first suspect). The deck does not use it.
 
 Electrode current read through a fixed 2 kohm
    The pulse bench divided the R_S voltage by 2 kohm even when the

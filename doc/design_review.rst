@@ -217,7 +217,8 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - The default device is short and sits on SINK, and IDLE is driven in
        both states, so no shifter node can pass its well.
      - ``pulse`` at the crossing (fast, 1.62 V, VCS 5.5 V) runs to the
-       end (21.1 mV of residual, a crossing and not a sign-off corner);
+       end (21.1 mV of residual, case ``pulse-fast_162_vcs55`` of
+       ``runs/crossings.md``; a crossing, not a sign-off corner);
        ``make variations`` (another code, another electrode, both, FIRE
        inside a pulse, reset in the anodic phase) and ``make crossings``
        are recorded in ``runs/``, with no abort in any case that finished.
@@ -293,7 +294,10 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - minor
      - ``bench/trim_search.inc`` holds the trim bench and the search, the
        code set by ``alterparam trim`` and ``reset``. ``bench/macro.inc``
-       holds the macro's rig shared by ``pulse``, ``pd`` and ``active``.
+       holds the macro's rig shared by ``pulse``, ``pd`` and ``active``;
+       ``bench/ref_rig.inc``, ``ref_codes.inc`` and ``ref_nodeset.inc`` the
+       reference and sink rig of ``ref_loop``, ``wake``, ``startup`` and the
+       trim search.
      - ``trim``, ``drift`` and ``compliance`` include the first, ``pulse``,
        ``pd`` and ``active`` the second.
    * - C11

@@ -129,7 +129,7 @@ proc main {argv} {
     }
     set f [open $out_path w]
     puts $f "# [file rootname [file tail $out_path]]\n"
-    puts $f "Written by scripts/record_runs.tcl from $cases_path on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], at commit $commit. Each case names the command that made it; schematic netlists unless a row says extracted.\n"
+    puts $f "Written by scripts/record_runs.tcl from $cases_path on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], at commit $commit. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say \"on the schematic\" for both).\n"
     foreach case $cases {
         puts $f [record [dict get $done [lindex $case 0]]]
     }

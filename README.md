@@ -105,8 +105,8 @@ its layout fault caught by LVS).
 
 The pulse bench also prints the first pulse's residual (`residual_first_mv`)
 and the C_DL voltage left after the idle gap with the short held
-(`vdl_gap_mv`). An earlier `signoff sim` run of the pulse at typical read
-4.2 mV of residual (charge ratio 1.009), with the schematic sink array and
+(`vdl_gap_mv`). An earlier scratch `signoff sim` run of the pulse at
+typical (2026-12-21, not kept) read 4.2 mV of residual (charge ratio 1.009), with the schematic sink array and
 its wire estimates, C_S as a charge-defined capacitor, the default abstol
 and no wire estimates on the comparator's stack nodes. What moved the
 figure to 12.6 mV (the judged anodic phase 0.6 us longer) is not pinned

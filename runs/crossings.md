@@ -1,6 +1,6 @@
 # crossings
 
-Written by scripts/record_runs.tcl from build/crossings.cases on 2026-12-21, at commit 19baa59. Each case names the command that made it; schematic netlists unless a row says extracted.
+Written by scripts/record_runs.tcl from build/crossings.cases on 2026-12-21, at commit 19baa59. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say "on the schematic" for both).
 
 ## pulse-slow_vcs55
 
