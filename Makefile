@@ -82,13 +82,17 @@ CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_l
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
                     monitor monitor_loop offset pd active
 
-.PHONY: variations crossings
+.PHONY: variations crossings realtime
 # runs side by side, one ngspice thread each
 JOBS ?= 6
 
 variations: all
 	@mkdir -p runs
 	tclsh scripts/record_runs.tcl sweeps/variations.cases runs/variations.md $(JOBS)
+
+realtime: all
+	@mkdir -p runs
+	tclsh scripts/record_runs.tcl sweeps/realtime.cases runs/realtime.md $(JOBS)
 
 build/crossings.cases: Makefile
 	@mkdir -p $(@D)

@@ -1,4 +1,4 @@
-* Raivel whole circuit, two scaled biphasic pulses at full scale, the second judged
+* Raivel whole circuit, two biphasic pulses at full scale, the second judged
 
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
 * needs reltol 2e-4 and trtol 7: at 5e-4, or with trtol 12, Newton settles its
@@ -21,7 +21,11 @@ Vdig vdig 0 {vdd}
 * times C0's current works as well on paper, but the 0 V ammeter it needs puts
 * C0's current among the unknowns, and runs then aborted with "timestep too
 * small". ESR and bond wires; VCSS taps the capacitor apart from the force path.
-.param cs_nominal=0.1u cs_coefficient=-0.04
+* scale 1 is the pulse scaled by ten (10 MHz clock), scale 10 is real time
+.param scale=1 twake=200
+.param tclk={100n * scale}
+.csparam tclk={tclk}
+.param cs_nominal={0.1u * scale} cs_coefficient=-0.04
 Cs cs 0 {cs_nominal}
 Bcs_coefficient cs 0 i = ddt(0.5 * cs_nominal * cs_coefficient * (v(cs) - 4.5) * (v(cs) - 4.5))
 Resr cs cs_force 0.05
@@ -39,33 +43,38 @@ Scharger charger_sw cs charge_on 0 charger_switch
 .model charger_switch sw vt={vdd/2} vh=0.05 ron=1 roff=1e10
 Rcharge_delay chg_en charge_ctl 10k
 Ccharge_delay charge_ctl 0 20p
-Vpower_on power_on 0 pwl(0 {vdd} 0.4u {vdd} 0.5u 0)
+Vpower_on power_on 0 pwl(0 {vdd} {4 * tclk} {vdd} {5 * tclk} 0)
 Bcharge_on charge_on 0 v = max(v(charge_ctl), v(power_on))
 
 * electrode: EB - C_DL - R_S - EA
-.param rs=2k cdl=50n
+.param rs=2k cdl={50n * scale}
 * R_S for the control section, which reads the electrode current through it
 .csparam rs_ohm={rs}
 Cdl eb ndl {cdl}
 Rs ndl ea {rs}
 
-* clock, 10 MHz with 2 ns edges from a 50 ohm source
-Vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+* clock with 2 ns edges from a 50 ohm source
+Vclk clk_src 0 pulse(0 {vdd} {20n * scale} 2n 2n {50n * scale - 2n} {100n * scale})
 Rclk clk_src clk_pad 50
 
-* SoC controls: reset released at 0.5 us, FIRE at 2 us and, 5 us after the
-* first short has ended, at 118 us. A reset pulse at t_reset and a third FIRE
-* at t_refire (after 119 us) serve the variations; by default both come after the run.
+* SoC controls: reset released after 5 cycles, FIRE after 20 and, 50 cycles
+* after the first short has ended, again (118 us scaled). A reset pulse at
+* t_reset and a third FIRE at t_refire (after the second FIRE) serve the
+* variations; by default both come after the run.
+.param t_fire1={20 * tclk} t_fire2={t_fire1 + (twake + 960) * tclk}
+.param t_stop={t_fire2 + (twake + 940) * tclk}
+.csparam t_stop={t_stop}
 .param t_reset=1 t_refire=1
-Vrst rst_src 0 pwl(0 0 0.5u 0 0.502u {vdd} {t_reset} {vdd} {t_reset+2n} 0
-+ {t_reset+1u} 0 {t_reset+1.002u} {vdd})
+Vrst rst_src 0 pwl(0 0 {5 * tclk} 0 {5 * tclk + 2n} {vdd} {t_reset} {vdd} {t_reset+2n} 0
++ {t_reset + 10 * tclk} 0 {t_reset + 10 * tclk + 2n} {vdd})
 Rrst rst_src rst_pad 100
-Vfire fire_src 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0
-+ 118u 0 118.002u {vdd} 119u {vdd} 119.002u 0
-+ {t_refire} 0 {t_refire+2n} {vdd} {t_refire+1u} {vdd} {t_refire+1.002u} 0)
+Vfire fire_src 0 pwl(0 0 {t_fire1} 0 {t_fire1 + 2n} {vdd} {t_fire1 + 10 * tclk} {vdd} {t_fire1 + 10 * tclk + 2n} 0
++ {t_fire2} 0 {t_fire2 + 2n} {vdd} {t_fire2 + 10 * tclk} {vdd} {t_fire2 + 10 * tclk + 2n} 0
++ {t_refire} 0 {t_refire+2n} {vdd} {t_refire + 10 * tclk} {vdd} {t_refire + 10 * tclk + 2n} 0)
 Rfire fire_src fire_pad 100
 
-* settings: CODE from the parameter code (63 by default), TCATH 350, TWAKE 200
+* settings: CODE from the parameter code (63 by default), TCATH 350, TWAKE
+* 200 cycles scaled and 20 in real time
 .param code=63
 Vhi hi 0 {vdd}
 Vlo lo 0 0
@@ -75,12 +84,20 @@ Vcode3 c3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 Vcode2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vcode1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vcode0 c0 0 {vdd * (code - 2 * floor(code / 2))}
+Vwake7 w7 0 {vdd * (floor(twake / 128) - 2 * floor(twake / 256))}
+Vwake6 w6 0 {vdd * (floor(twake / 64) - 2 * floor(twake / 128))}
+Vwake5 w5 0 {vdd * (floor(twake / 32) - 2 * floor(twake / 64))}
+Vwake4 w4 0 {vdd * (floor(twake / 16) - 2 * floor(twake / 32))}
+Vwake3 w3 0 {vdd * (floor(twake / 8) - 2 * floor(twake / 16))}
+Vwake2 w2 0 {vdd * (floor(twake / 4) - 2 * floor(twake / 8))}
+Vwake1 w1 0 {vdd * (floor(twake / 2) - 2 * floor(twake / 4))}
+Vwake0 w0 0 {vdd * (twake - 2 * floor(twake / 2))}
 
 * sequencer in Icarus
 aclk_in [clk_pad rst_pad fire_pad] [d_clk d_rst_n d_fire] logic_in
 acmp_in [cmp] [d_cmp] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-aset_in [c5 c4 c3 c2 c1 c0 hi lo hi lo hi hi hi hi lo hi hi lo lo hi lo lo lo]
+aset_in [c5 c4 c3 c2 c1 c0 hi lo hi lo hi hi hi hi lo w7 w6 w5 w4 w3 w2 w1 w0]
 + [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic_in
 aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
@@ -106,25 +123,27 @@ aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sampl
 .control
 set num_threads=1
 save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_meas)
-+ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm)
++ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(sample) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm)
 + v(xdut.xref.cx) v(xdut.xref.cz)
-tran 50n 232u
+let tstep = 0.5 * tclk
+tran $&tstep $&t_stop
 
 let vdl = v(ndl) - v(eb)
 let i_el = (v(ndl) - v(ea)) / rs_ohm
 let i_vcs = abs(i(vvcs_meas))
 let vth = 0.5 * v(vdd_src)[0]
+let td_edge = 10 * tclk
 
 * phase edges of both pulses, from the buffered controls
-meas tran t_c1 when v(cath)=$&vth td=1u rise=1
-meas tran t_a1 when v(anod)=$&vth td=1u rise=1
-meas tran t_s1 when v(short)=$&vth td=1u rise=1
-meas tran t_o2 when v(short)=$&vth td=1u fall=2
-meas tran t_c2 when v(cath)=$&vth td=1u rise=2
-meas tran t_cf2 when v(cath)=$&vth td=1u fall=2
-meas tran t_a2 when v(anod)=$&vth td=1u rise=2
-meas tran t_af2 when v(anod)=$&vth td=1u fall=2
-meas tran t_s2 when v(short)=$&vth td=1u rise=2
+meas tran t_c1 when v(cath)=$&vth td=$&td_edge rise=1
+meas tran t_a1 when v(anod)=$&vth td=$&td_edge rise=1
+meas tran t_s1 when v(short)=$&vth td=$&td_edge rise=1
+meas tran t_o2 when v(short)=$&vth td=$&td_edge fall=2
+meas tran t_c2 when v(cath)=$&vth td=$&td_edge rise=2
+meas tran t_cf2 when v(cath)=$&vth td=$&td_edge fall=2
+meas tran t_a2 when v(anod)=$&vth td=$&td_edge rise=2
+meas tran t_af2 when v(anod)=$&vth td=$&td_edge fall=2
+meas tran t_s2 when v(short)=$&vth td=$&td_edge rise=2
 
 * C_DL before each cathodic phase and before each short
 let t_end1 = t_s1 - 10n
@@ -139,24 +158,37 @@ meas tran i_cath avg i_el from=$&t_c2 to=$&t_cf2
 meas tran q_cath integ i_el from=$&t_c2 to=$&t_a2
 meas tran q_anod integ i_el from=$&t_a2 to=$&t_end2
 
+* decision to bridge off, in clock cycles: CMP rising to the electrode
+* current falling through half its cathodic value
+let i_abs = abs(i_el)
+let i_half = 0.5 * abs(i_cath)
+meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=1
+meas tran t_bridge_off when i_abs=$&i_half td=$&t_trip fall=1
+
+* hold droop from the end of the sample to the bridge turning off
+meas tran t_sample_off when v(sample)=$&vth td=$&td_edge fall=2
+let t_hold_start = t_sample_off + tclk
+meas tran vhold_start find v(xdut.vhold) at=$&t_hold_start
+meas tran vhold_end find v(xdut.vhold) at=$&t_bridge_off
+
 * VCS current around each edge of the second pulse
-let w0 = t_o2 - 100n
-let w1 = t_o2 + 1u
+let w0 = t_o2 - tclk
+let w1 = t_o2 + 10 * tclk
 meas tran ip_open max i_vcs from=$&w0 to=$&w1
-let w0 = t_c2 - 100n
-let w1 = t_c2 + 1u
+let w0 = t_c2 - tclk
+let w1 = t_c2 + 10 * tclk
 meas tran ip_cath_on max i_vcs from=$&w0 to=$&w1
-let w0 = t_cf2 - 100n
-let w1 = t_cf2 + 1u
+let w0 = t_cf2 - tclk
+let w1 = t_cf2 + 10 * tclk
 meas tran ip_cath_off max i_vcs from=$&w0 to=$&w1
-let w0 = t_a2 - 100n
-let w1 = t_a2 + 1u
+let w0 = t_a2 - tclk
+let w1 = t_a2 + 10 * tclk
 meas tran ip_anod_on max i_vcs from=$&w0 to=$&w1
-let w0 = t_af2 - 100n
-let w1 = t_af2 + 1u
+let w0 = t_af2 - tclk
+let w1 = t_af2 + 10 * tclk
 meas tran ip_anod_off max i_vcs from=$&w0 to=$&w1
-let w0 = t_s2 - 100n
-let w1 = t_s2 + 1u
+let w0 = t_s2 - tclk
+let w1 = t_s2 + 10 * tclk
 meas tran ip_short max i_vcs from=$&w0 to=$&w1
 
 * figures
@@ -168,6 +200,8 @@ let i_cath_ua = i_cath * 1e6
 let charge_ratio = -q_anod / q_cath
 let t_cath_us = (t_cf2 - t_c2) * 1e6
 let t_anod_us = (t_af2 - t_a2) * 1e6
+let trip_to_off_cycles = (t_bridge_off - t_trip) / tclk
+let hold_droop_mv = abs(vhold_end - vhold_start) * 1000
 let i_vcs_peak = ip_open
 if ip_cath_on > i_vcs_peak
   let i_vcs_peak = ip_cath_on
@@ -205,5 +239,6 @@ let timeout = tout_end > vth
 print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
 print i_vcs_peak_ma mim_max_v
+print trip_to_off_cycles hold_droop_mv
 .endc
 .end
