@@ -240,5 +240,10 @@ print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
 print i_vcs_peak_ma mim_max_v
 print trip_to_off_cycles hold_droop_mv
+
+* electrode voltage and current for the datasheet's plot (scripts/plots.tcl)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_waveform.txt vdl i_el v(cath) v(anod) v(short)
 .endc
 .end
