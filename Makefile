@@ -82,13 +82,16 @@ CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_l
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
                     monitor monitor_loop offset pd active
 
-.PHONY: variations crossings realtime
+.PHONY: variations crossings realtime flow
 # runs side by side, one ngspice thread each
 JOBS ?= 6
 
 variations: all
 	@mkdir -p runs
 	tclsh scripts/record_runs.tcl sweeps/variations.cases runs/variations.md $(JOBS)
+
+flow:
+	tclsh flow/run.tcl
 
 realtime: all
 	@mkdir -p runs
@@ -107,3 +110,18 @@ build/crossings.cases: Makefile
 crossings: all build/crossings.cases
 	@mkdir -p runs
 	tclsh scripts/record_runs.tcl build/crossings.cases runs/crossings.md $(JOBS)
+
+# Datasheet plots: DNL at typical, full scale against TRIM at three corners, and
+# the real-time pulse at typical, which make realtime must have recorded first
+PLOT_RUNS := build/plots
+.PHONY: plots
+plots: all
+	signoff sim $(CONFIG) dnl --corner tt --samples 0 --out $(PLOT_RUNS)/dnl
+	for corner in tt slow fast; do \
+	  signoff sim sweeps/plots.toml trim_curve --corner $$corner --out $(PLOT_RUNS)/trim_$$corner || exit 1; \
+	done
+	tclsh scripts/plots.tcl doc $(PLOT_RUNS)/dnl/spec/dnl/tt/dnl_codes.txt \
+	  $(PLOT_RUNS)/trim_tt/spec/trim_curve/tt_temp_27/trim_curve.txt \
+	  $(PLOT_RUNS)/trim_slow/spec/trim_curve/slow_temp_27/trim_curve.txt \
+	  $(PLOT_RUNS)/trim_fast/spec/trim_curve/fast_temp_27/trim_curve.txt \
+	  build/runs/realtime_tt/spec/realtime/tt_scale_10_twake_20_vcs_4.5/pulse_waveform.txt

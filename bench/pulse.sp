@@ -104,7 +104,7 @@ aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_cmp]
 + [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
-+ d_chg_en d_busy d_tout] sequencer
++ d_chg_en d_busy d_tout d_early_trip] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/raivel_seq.vvp"]
 aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
 + d_chg_en d_busy d_tout]

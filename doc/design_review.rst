@@ -27,8 +27,9 @@ First review
        the monitor reset, decision used only from a strobe taken with the
        anodic bridge on.
      - ``pulse`` fires two pulses and judges the second; it prints the
-       first pulse's residual (``residual_first_mv``). The sequencer
-       testbench ``tests/seq_tb.sv`` holds CMP high on anodic entry.
+       first pulse's residual (``residual_first_mv``). The sequencer bench
+       (``seq``, row ``sequencer_bench``) holds CMP high on anodic entry
+       and expects two anodic cycles.
    * - R2
      - A 100 us short clears only 10% of a residual, so residuals of one
        sign build up to ten times over a train.
@@ -87,8 +88,11 @@ First review
      - A synchroniser on CMP would add two periods to the anodic phase.
      - minor
      - CMP read on the falling edge after the strobe, no synchroniser.
-     - ``tests/seq_tb.sv`` bounds the anodic overrun to two cycles.
-       The trip-to-off figure at the fast corner is pending.
+     - ``seq`` checks that the bridge opens on the edge after the
+       tripping strobe. ``pulse`` prints ``trip_to_off_cycles`` (CMP
+       rising to the electrode current at half), held at 1.5 cycles by the
+       row ``decision_to_off``; ``make realtime`` prints it in real time at
+       typical and at the fast corner (``runs/realtime.md``).
    * - R10
      - Kickback lands unequally on VOUT and VHOLD, a systematic 3 to 6 mV.
      - minor
@@ -113,15 +117,16 @@ First review
      - TCATH of 511 takes the monitor output to 1.32 V.
      - minor
      - TCATH clamped to 400.
-     - ``tests/seq_tb.sv`` fires TCATH = 511 and counts 400 cycles.
+     - ``seq`` fires TCATH = 511 and counts 400 cycles.
    * - R14
      - Reset in mid-pulse or a comparator that never trips leaves charge
        on the electrode.
      - minor
      - Reset closes the short, timeout at 1.25 x TCATH with TOUT. A
        clock-loss detector is not built yet.
-     - ``tests/seq_tb.sv`` covers reset in mid-pulse and the timeout. The
-       clock-loss detector is pending.
+     - ``seq`` resets in every state and runs the comparator stuck low
+       into the timeout. The clock-loss detector is not built and stays in
+       ``signoff/pending``.
    * - R15
      - Hold leakage feared at 20 to 45 mV over the real-time hold.
      - minor
@@ -162,8 +167,7 @@ with the shortest run that shows it.
        current, so the comparator ends it on the wrong charge.
      - CODE, TCATH and TWAKE are latched when FIRE is accepted and held
        until BUSY falls.
-     - Fixed in ``raivel_seq``. ``tests/seq_tb.sv`` changes all three in
-       mid-pulse.
+     - Fixed in ``raivel_seq``. ``seq`` changes all three in mid-pulse.
    * - 2
      - With the core rail lost and C_S charged, a cross-coupled shifter can
        hold PB and NA on while the short's gate drive comes back.
@@ -261,7 +265,9 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - minor
      - A flag for an anodic phase shorter than half of TCATH, in the
        sequencer.
-     - Not built yet; it belongs with the sequencer bench.
+     - ``EARLY_TRIP`` output of ``raivel_seq``, held until the next FIRE.
+       ``seq`` runs anodic trips at 19 and 20 cycles of TCATH = 40 and at
+       20 and 21 of 41, and the comparator stuck high.
    * - C7
      - The sink return and C_H share VSS.
      - minor

@@ -1,8 +1,10 @@
 // Raivel pulse sequencer. A FIRE edge wakes the analog blocks, runs a
 // cathodic phase of TCATH cycles, samples the monitor, and runs the anodic
 // phase until the comparator reports that the anodic droop has matched the
-// cathodic one (or a timeout of 1.25 x TCATH). The electrode short is held
-// whenever no phase is running, including reset.
+// cathodic one (or a timeout of 1.25 x TCATH, flagged on TOUT). A trip before
+// half of TCATH points to a dead monitor or an open sense line, and is flagged
+// on EARLY_TRIP. The electrode short is held whenever no phase is running,
+// including reset.
 `timescale 1ns / 1ps
 
 module raivel_seq (
@@ -23,7 +25,8 @@ module raivel_seq (
     output logic       CMP_EN,
     output logic       CHG_EN,
     output logic       BUSY,
-    output logic       TOUT
+    output logic       TOUT,
+    output logic       EARLY_TRIP
 );
 
   localparam int unsigned TCATH_MAX   = 400;
@@ -92,26 +95,28 @@ module raivel_seq (
   // state machine
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      count     <= '0;
-      code_q    <= '0;
-      tcath_q   <= '0;
-      twake_q   <= 8'(TWAKE_MIN);
-      timeout_q <= '0;
-      TOUT      <= 1'b0;
+      state      <= IDLE;
+      count      <= '0;
+      code_q     <= '0;
+      tcath_q    <= '0;
+      twake_q    <= 8'(TWAKE_MIN);
+      timeout_q  <= '0;
+      TOUT       <= 1'b0;
+      EARLY_TRIP <= 1'b0;
     end else begin
       count <= count + 10'd1;
 
       case (state)
         IDLE:
           if (fire_edge) begin
-            state     <= WAKE;
-            count     <= '0;
-            code_q    <= CODE;
-            tcath_q   <= tcath_clamped;
-            twake_q   <= twake_clamped;
-            timeout_q <= 10'(tcath_clamped) + 10'(tcath_clamped >> 2);
-            TOUT      <= 1'b0;
+            state      <= WAKE;
+            count      <= '0;
+            code_q     <= CODE;
+            tcath_q    <= tcath_clamped;
+            twake_q    <= twake_clamped;
+            timeout_q  <= 10'(tcath_clamped) + 10'(tcath_clamped >> 2);
+            TOUT       <= 1'b0;
+            EARLY_TRIP <= 1'b0;
           end
 
         WAKE:
@@ -136,8 +141,9 @@ module raivel_seq (
         // monitor released, bridge on until the trip or the timeout
         ANODIC:
           if (decision) begin
-            state <= BRIDGE_OFF;
-            count <= '0;
+            state      <= BRIDGE_OFF;
+            count      <= '0;
+            EARLY_TRIP <= {count, 1'b0} < 11'(tcath_q);
           end else if (count == timeout_q) begin
             state <= BRIDGE_OFF;
             count <= '0;
@@ -161,100 +167,115 @@ module raivel_seq (
   end
 
   // outputs, registered so that no decode glitch reaches a switch
-  always_ff @(posedge CLK or negedge rst_n) begin
-    if (!rst_n) begin
-      EN     <= 1'b0;
-      B      <= '0;
-      CATH   <= 1'b0;
-      ANOD   <= 1'b0;
-      SHORT  <= 1'b1;
-      RST    <= 1'b1;
-      SAMPLE <= 1'b0;
-      CMP_EN <= 1'b0;
-      CHG_EN <= 1'b1;
-      BUSY   <= 1'b0;
-    end else begin
-      EN     <= 1'b0;
-      B      <= '0;
-      CATH   <= 1'b0;
-      ANOD   <= 1'b0;
-      SHORT  <= 1'b1;
-      RST    <= 1'b1;
-      SAMPLE <= 1'b0;
-      CMP_EN <= 1'b0;
-      CHG_EN <= 1'b1;
-      BUSY   <= 1'b1;
+  typedef struct packed {
+    logic       EN;
+    logic [5:0] B;
+    logic       CATH;
+    logic       ANOD;
+    logic       SHORT;
+    logic       RST;
+    logic       SAMPLE;
+    logic       CMP_EN;
+    logic       CHG_EN;
+    logic       BUSY;
+  } pins_t;
 
-      case (state)
-        IDLE: begin
-          BUSY <= fire_edge;
-          if (fire_edge) begin
-            EN <= 1'b1;
-            B  <= CODE;
-          end
+  // powered down, bridge open, short and monitor reset closed, charger on
+  localparam pins_t QUIET = '{
+    1'b0,   // EN
+    6'd0,   // B
+    1'b0,   // CATH
+    1'b0,   // ANOD
+    1'b1,   // SHORT
+    1'b1,   // RST
+    1'b0,   // SAMPLE
+    1'b0,   // CMP_EN
+    1'b1,   // CHG_EN
+    1'b0    // BUSY
+  };
+
+  pins_t pins, pins_next;
+
+  always_ff @(posedge CLK or negedge rst_n)
+    if (!rst_n) pins <= QUIET;
+    else        pins <= pins_next;
+
+  assign {EN, B, CATH, ANOD, SHORT, RST, SAMPLE, CMP_EN, CHG_EN, BUSY} = pins;
+
+  // busy from FIRE to the end of the short
+  always_comb begin
+    pins_next      = QUIET;
+    pins_next.BUSY = 1'b1;
+
+    case (state)
+      IDLE: begin
+        pins_next.BUSY = fire_edge;
+        if (fire_edge) begin
+          pins_next.EN = 1'b1;
+          pins_next.B  = CODE;
         end
+      end
 
-        // the charger is cut two cycles before the short opens
-        WAKE: begin
-          EN     <= 1'b1;
-          B      <= code_q;
-          CHG_EN <= (count + 10'd3 < 10'(twake_q));
-          if (count == 10'(twake_q) - 10'd1) begin
-            SHORT  <= 1'b0;
-            CHG_EN <= 1'b0;
-          end
+      // the charger is cut two cycles before the short opens
+      WAKE: begin
+        pins_next.EN     = 1'b1;
+        pins_next.B      = code_q;
+        pins_next.CHG_EN = (count + 10'd3 < 10'(twake_q));
+        if (count == 10'(twake_q) - 10'd1) begin
+          pins_next.SHORT  = 1'b0;
+          pins_next.CHG_EN = 1'b0;
         end
+      end
 
-        CATHODIC: begin
-          EN     <= 1'b1;
-          B      <= code_q;
-          SHORT  <= 1'b0;
-          CHG_EN <= 1'b0;
-          RST    <= 1'b0;
-          CATH   <= (count >= 10'd1) && (count <= 10'(tcath_q));
-        end
+      CATHODIC: begin
+        pins_next.EN     = 1'b1;
+        pins_next.B      = code_q;
+        pins_next.SHORT  = 1'b0;
+        pins_next.CHG_EN = 1'b0;
+        pins_next.RST    = 1'b0;
+        pins_next.CATH   = (count >= 10'd1) && (count <= 10'(tcath_q));
+      end
 
-        // sample the held droop, reset the monitor, then arm the comparator
-        // The sample switch is a small transmission gate at mid-rail, about
-        // 330 ns into C_H at the slow corner, so it stays closed 30 cycles.
-        INTER: begin
-          EN     <= 1'b1;
-          B      <= code_q;
-          SHORT  <= 1'b0;
-          CHG_EN <= 1'b0;
-          SAMPLE <= (count + 10'd1 >= 10'(SAMPLE_ON)) && (count + 10'd1 < 10'(SAMPLE_OFF));
-          RST    <= (count + 10'd1 >= 10'(RESET_AT));
-          CMP_EN <= (count + 10'd1 >= 10'(CMP_EN_AT));
-          if (count == 10'(INTER_LEN) - 10'd1)
-            RST <= 1'b0;
-        end
+      // sample the held droop, reset the monitor, then arm the comparator
+      // The sample switch is a small transmission gate at mid-rail, about
+      // 330 ns into C_H at the slow corner, so it stays closed 30 cycles.
+      INTER: begin
+        pins_next.EN     = 1'b1;
+        pins_next.B      = code_q;
+        pins_next.SHORT  = 1'b0;
+        pins_next.CHG_EN = 1'b0;
+        pins_next.SAMPLE = (count + 10'd1 >= 10'(SAMPLE_ON)) && (count + 10'd1 < 10'(SAMPLE_OFF));
+        pins_next.RST    = (count + 10'd1 >= 10'(RESET_AT));
+        pins_next.CMP_EN = (count + 10'd1 >= 10'(CMP_EN_AT));
+        if (count == 10'(INTER_LEN) - 10'd1)
+          pins_next.RST = 1'b0;
+      end
 
-        ANODIC: begin
-          EN     <= 1'b1;
-          B      <= code_q;
-          SHORT  <= 1'b0;
-          CHG_EN <= 1'b0;
-          RST    <= 1'b0;
-          CMP_EN <= 1'b1;
-          ANOD   <= !(decision || count == timeout_q);
-        end
+      ANODIC: begin
+        pins_next.EN     = 1'b1;
+        pins_next.B      = code_q;
+        pins_next.SHORT  = 1'b0;
+        pins_next.CHG_EN = 1'b0;
+        pins_next.RST    = 1'b0;
+        pins_next.CMP_EN = 1'b1;
+        pins_next.ANOD   = !(decision || count == timeout_q);
+      end
 
-        // one cycle with the bridge and the short both open
-        BRIDGE_OFF: begin
-          EN     <= 1'b1;
-          B      <= code_q;
-          CHG_EN <= 1'b0;
-        end
+      // one cycle with the bridge and the short both open
+      BRIDGE_OFF: begin
+        pins_next.EN     = 1'b1;
+        pins_next.B      = code_q;
+        pins_next.CHG_EN = 1'b0;
+      end
 
-        SHORTING: begin
-          EN <= 1'b0;
-          if (count == 10'(SHORT_LEN) - 10'd1)
-            BUSY <= 1'b0;
-        end
+      SHORTING: begin
+        pins_next.EN = 1'b0;
+        if (count == 10'(SHORT_LEN) - 10'd1)
+          pins_next.BUSY = 1'b0;
+      end
 
-        default: ;
-      endcase
-    end
+      default: ;
+    endcase
   end
 
 endmodule

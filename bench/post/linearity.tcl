@@ -50,10 +50,21 @@ if {!($lsb > 0)} {
 
 set dnl 0.0
 set inl 0.0
+set table {}
 for {set code 1} {$code < 64} {incr code} {
     set step [expr {[lindex $currents $code] - [lindex $currents [expr {$code - 1}]]}]
-    set dnl [expr {max($dnl, abs($step / $lsb - 1.0))}]
-    set inl [expr {max($inl, abs(([lindex $currents $code] - $first) / $lsb - $code))}]
+    set code_dnl [expr {$step / $lsb - 1.0}]
+    set code_inl [expr {([lindex $currents $code] - $first) / $lsb - $code}]
+    set dnl [expr {max($dnl, abs($code_dnl))}]
+    set inl [expr {max($inl, abs($code_inl))}]
+    lappend table [format "%d %.6f %.6f" $code $code_dnl $code_inl]
+}
+
+# each code's DNL and INL, for the datasheet's plot
+if {[llength $argv] > 1} {
+    set file [open [lindex $argv 1] w]
+    puts $file [join $table \n]
+    close $file
 }
 puts [format "lsb_ua = %.5f" [expr {$lsb * 1e6}]]
 puts [format "dnl_lsb = %.5f" $dnl]

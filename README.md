@@ -27,6 +27,7 @@ pulse.
  +-------------+------------------+----------------v--------+-----+
  | raivel_seq (SystemVerilog): CLK RST_N FIRE CODE TCATH TWAKE CMP |
  |  -> EN B[5:0] CATH ANOD SHORT RST SAMPLE CMP_EN CHG_EN BUSY TOUT |
+ |     EARLY_TRIP                                                   |
  +-----------------------------------------------------------------+
 ```
 
@@ -153,7 +154,7 @@ Longer sweeps, outside CI, with the commit and command of each case
 | H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches. SHORT is gated by CATH and ANOD, and either NMOS bridge gate holds the short off. Each shifter's default, fed from SINK, turns its switches off when VDD is lost |
 | Monitor | `monitor` | Folded-cascode capacitive-feedback amplifier with an LVT pair, gain 2 from VCSS through two 4 pF MiM capacitors in series, with reset, sample switch and C_H |
 | Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV |
-| Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short |
+| Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short. TOUT flags an anodic phase ended by the timeout, EARLY_TRIP one ended before half of TCATH (a dead monitor or an open sense line) |
 
 The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
 nothing but nets. The sink array returns its current through its own pin,
@@ -190,6 +191,9 @@ path.
     make layout-png   # doc/sink_array_layout.png, needs $PYTHON_EXE with the klayout module
     make variations   # the pulse at typical with other stimuli, recorded in runs/variations.md
     make crossings    # each block's benches at the crossings, recorded in runs/crossings.md
+    make realtime     # the whole circuit in real time at tt and fast, recorded in runs/realtime.md
+    make plots        # the datasheet's plots in doc/ (after make realtime)
+    make flow         # the sequencer through the OpenROAD flow, prints slack and violations
 
 `signoff` is the project's sign-off tool and the project needs it. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -202,14 +206,16 @@ means that every failing item is listed in `signoff/pending` with its reason.
 | `cells/` | xschem leaf schematics and their symbols |
 | `spice/` | the analog top level `raivel` |
 | `rtl/` | the sequencer `raivel_seq` |
+| `model/` | the real-number model `raivel_model`, its fit from block runs and its comparison with the transistors |
+| `flow/` | the sequencer's OpenROAD set-up and its script |
 | `bench/` | ngspice testbenches, one for each row group |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the Magic Tcl script of the sink array and its PNG script |
-| `scripts/` | the recorder of the long sweeps |
-| `sweeps/` | the crossing configuration and the variation cases (outside CI) |
+| `scripts/` | the recorder of the long sweeps and the datasheet's plot script |
+| `sweeps/` | configurations and cases of the runs outside CI (crossings, variations, real time, plots) |
 | `runs/` | records of the long sweeps, with the commands that made them |
 | `tests/` | the project's own tests, cases and planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes and their plots |
 
 ## Continuous integration
 
