@@ -165,11 +165,13 @@ let i_half = 0.5 * abs(i_cath)
 meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=1
 meas tran t_bridge_off when i_abs=$&i_half td=$&t_trip fall=1
 
-* hold droop from the end of the sample to the bridge turning off
+* hold droop from the end of the sample to just before the strobe that
+* trips; the decision itself kicks VHOLD once it has been taken
 meas tran t_sample_off when v(sample)=$&vth td=$&td_edge fall=2
 let t_hold_start = t_sample_off + tclk
+let t_hold_end = t_trip - 0.3 * tclk
 meas tran vhold_start find v(xdut.vhold) at=$&t_hold_start
-meas tran vhold_end find v(xdut.vhold) at=$&t_bridge_off
+meas tran vhold_end find v(xdut.vhold) at=$&t_hold_end
 
 * VCS current around each edge of the second pulse
 let w0 = t_o2 - tclk
@@ -244,6 +246,6 @@ print trip_to_off_cycles hold_droop_mv
 * electrode voltage and current for the datasheet's plot (scripts/plots.tcl)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse_waveform.txt vdl i_el v(cath) v(anod) v(short)
+wrdata pulse_waveform.txt vdl i_el v(cath) v(anod) v(short) v(xdut.vhold) v(xdut.vout) v(cmp)
 .endc
 .end

@@ -144,7 +144,7 @@ write_png [file join $out trim.png] 640 360 "Full scale against TRIM, 2 V sink, 
     [panel 80 40 520 260 "TRIM" "full scale (uA)" $series {0 32 4}]
 
 # real-time pulse: C_DL voltage and electrode current, thinned to about 2000 points
-set rows [read_rows $waveform 6 1]
+set rows [read_rows $waveform 9 1]
 set stride [expr {max(1, [llength $rows] / 2000)}]
 set times {}
 set vdl {}
