@@ -158,11 +158,12 @@ meas tran i_cath avg i_el from=$&t_c2 to=$&t_cf2
 meas tran q_cath integ i_el from=$&t_c2 to=$&t_a2
 meas tran q_anod integ i_el from=$&t_a2 to=$&t_end2
 
-* decision to bridge off, in clock cycles: CMP rising to the electrode
-* current falling through half its cathodic value
+* decision to bridge off, in clock cycles: the last CMP rise (the decision
+* that ends the anodic phase) to the electrode current falling through half
+* its cathodic value
 let i_abs = abs(i_el)
 let i_half = 0.5 * abs(i_cath)
-meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=1
+meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=last
 meas tran t_bridge_off when i_abs=$&i_half td=$&t_trip fall=1
 
 * hold droop from the end of the sample to just before the strobe that
