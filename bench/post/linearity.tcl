@@ -12,33 +12,8 @@ if {[llength $argv] > 0} {
 } else {
     fail "no input: give a file or set SIGNOFF_DIR"
 }
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-
-# read code and current pairs
-set file [open $path]
-set lines [split [read $file] \n]
-close $file
-set currents {}
-foreach line $lines {
-    if {[string trim $line] eq ""} continue
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 2} {
-        fail "expected code and current, got '$line'"
-    }
-    lassign $fields code current
-    if {![string is double -strict $code] || ![string is double -strict $current]} {
-        fail "not a number in '$line'"
-    }
-    if {abs($code - [llength $currents]) > 1e-6} {
-        fail "code $code out of order, expected [llength $currents]"
-    }
-    lappend currents $current
-}
-if {[llength $currents] != 64} {
-    fail "expected 64 codes, found [llength $currents]"
-}
+source [file join [file dirname [file normalize [info script]]] staircase.tcl]
+set currents [read_staircase $path]
 
 # endpoint fit
 set first [lindex $currents 0]
