@@ -43,7 +43,7 @@ Vsink SINK 0 2
 .nodeset v(xref.pg)=0.64 v(xref.pb)=0.75 v(xref.pbt)=0.75 v(xref.nb)=0.7 v(xref.n1)=0.64 v(xref.n1d)=0.65
 .nodeset v(xref.tail)=1.36 v(xref.sy)=0 v(xref.fb)=0.6 v(xref.t0)=0.72 v(iref)=1.1 v(icasc)=1.36 v(ibias)=0.72
 
-* Newton gets more iterations per code, because a code step that falls back on source stepping can land on a false point at the slow corner
+* more Newton iterations for the operating point (itl1 and itl2 act on the DC solution only)
 .option itl1=400 itl2=400
 
 .control

@@ -35,8 +35,8 @@ Rbond_sense cs vcss 0.3
 
 * bench charger, cut by CHG_EN through a 200 ns delay. The sequencer's outputs
 * are all low at the operating point, so the charger is also held on for the
-* first 0.5 us: C_S then starts at VCS instead of wherever leakage leaves it,
-* and the charger does not slam it up at the first step.
+* first five clock periods. C_S then starts at VCS instead of wherever leakage
+* leaves it, and the charger does not slam it up at the first step.
 Vcharger charger 0 {vcs}
 Rcharger charger charger_sw 5
 Scharger charger_sw cs charge_on 0 charger_switch
@@ -167,7 +167,7 @@ meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=last
 meas tran t_bridge_off when i_abs=$&i_half td=$&t_trip fall=1
 
 * hold droop from the end of the sample to just before the strobe that
-* trips; the decision itself kicks VHOLD once it has been taken
+* trips. The decision itself kicks VHOLD once it has been taken.
 meas tran t_sample_off when v(sample)=$&vth td=$&td_edge fall=2
 let t_hold_start = t_sample_off + tclk
 let t_hold_end = t_trip - 0.3 * tclk

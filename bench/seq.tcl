@@ -30,7 +30,7 @@ proc read_text {path} {
     return $text
 }
 
-# Runs a command with its output in a log; a non-zero exit is an error
+# Runs a command with its output in a log. A non-zero exit is an error.
 proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {
         if {[file exists $log]} {

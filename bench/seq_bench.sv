@@ -525,7 +525,7 @@ module seq_bench;
     check_balanced("FIRE inside");
     end_case("FIRE inside a pulse");
 
-    // reset in every state; the flags are set before the reset in idle
+    // reset in every state, with the flags set before the reset in idle
     begin_case("reset in every state");
     settings(63, 40, 20);
     force CMP = 1'b0;

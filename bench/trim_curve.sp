@@ -21,7 +21,7 @@ while step < 32
   let step = step + 1
 end
 
-* span of the trim and its mean step, in % of the middle code
+* span of the trim, in % of the middle code
 let fs_trim0_ua = fs_ua[0]
 let fs_trim16_ua = fs_ua[16]
 let fs_trim31_ua = fs_ua[31]

@@ -37,7 +37,8 @@ set_input_delay {*}$outside -min 1.0 $comparator
 set_output_delay {*}$outside -max 60.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# RST_N and FIRE change at any time and pass two flip-flops before use, so
+# RST_N and FIRE change at any time. FIRE and the release of RST_N pass two
+# flip-flops before use (RST_N asserts their clear directly), so
 # their wires to the first stage are bounded to a tenth of the period
 # instead of timed against the clock.
 set_input_delay {*}$outside 0.0 $asynchronous

@@ -3,7 +3,12 @@
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
-set work [file join $root build flow]
+# a signoff run works in its own folder, so that make flow beside it is left alone
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set work [file join $::env(SIGNOFF_DIR) flow]
+} else {
+    set work [file join $root build flow]
+}
 
 proc read_text {path} {
     if {![file isfile $path]} { error "missing $path" }

@@ -23,7 +23,7 @@ Vb0 BS0 0 pulse(0 {vdd} {1*tcode} 20n 20n {1*tcode-20n} {2*tcode})
 .include bench/ref_rig.inc
 .include bench/ref_nodeset.inc
 
-* Newton gets more iterations per code, because a code step that falls back on source stepping can land on a false point at the slow corner
+* more Newton iterations for the operating point (itl1 and itl2 act on the DC solution only)
 .option itl1=400 itl2=400
 
 .control

@@ -43,7 +43,7 @@ proc axis_range {values} {
     return [list [expr {floor($low / $step) * $step}] [expr {ceil($high / $step) * $step}] $step]
 }
 
-# One panel: series is a list of {label colour xs ys}; xlimits, if given, is {min max step}
+# One panel. series is a list of {label colour xs ys}, and xlimits, if given, is {min max step}
 proc panel {x0 y0 width height xlabel ylabel series {xlimits {}}} {
     set xs {}
     set ys {}

@@ -1,5 +1,4 @@
-# Tests of the real-number model and its testbenches: known residuals, the
-# short's decay, the staircase, and parameter files that must be refused
+# Tests of the real-number model and its testbenches
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib.tcl]

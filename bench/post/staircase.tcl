@@ -1,4 +1,4 @@
-# Code staircase reader shared by the linearity and model agreement scripts; the caller defines fail
+# Code staircase reader of the linearity and model agreement scripts. The caller defines fail.
 
 # 64 lines of code and current, codes 0 to 63 in order
 proc read_staircase {path} {
