@@ -1,5 +1,4 @@
-# Model bench at one corner: block runs on the transistors, the parameter file,
-# the model against the transistors' own staircase, and the real-time residuals
+# Model bench at one corner
 
 proc fail {message} {
     puts stderr "model fit: $message"
@@ -21,6 +20,8 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root m
 if {![string is double -strict $env(SIGNOFF_VDD)]} {
     fail "SIGNOFF_VDD is not a number: $env(SIGNOFF_VDD)"
 }
+
+source [file join [file dirname [file normalize [info script]]] parameters.tcl]
 
 proc read_text {path} {
     set file [open $path]
@@ -114,20 +115,8 @@ set monitor [spice monitor_fit {monitor_gain monitor_offset hold_pedestal compar
 set bridge [spice bridge_fit {r_short r_switch bridge_current_ua}]
 
 # fitted parameters
-set code0 [dict get $sink sink_code0]
-set full [dict get $sink sink_code63]
 dict set fitted vdd $env(SIGNOFF_VDD)
-dict set fitted i_code0 $code0
-set index 0
-foreach bit $bits {
-    dict set fitted i_bit$index [expr {[dict get $sink sink_code$bit] - $code0}]
-    incr index
-}
-if {!($full - $code0 > 0)} {
-    fail "full scale $full A is not above code 0"
-}
-dict set fitted trim_step [expr {([dict get $sink sink_trim31] - [dict get $sink sink_trim0]) / (31.0 * ($full - $code0))}]
-dict set fitted sink_conductance [expr {([dict get $sink sink_full_3v] / $full - 1.0) / (3.0 - 2.0)}]
+set fitted [dict merge $fitted [sink_parameters $sink]]
 foreach name {monitor_gain monitor_offset hold_pedestal comparator_offset} {
     dict set fitted $name [dict get $monitor $name]
 }
@@ -187,14 +176,5 @@ figures [file join $dir agreement.log] {code_error_lsb lsb_ua worst_code}
 # one real-time pulse, then 1,000 at 200 Hz
 set single [icarus pulse_single pulse.vvp "+model_params=$params +pulses=1" {residual_first_mv timeouts}]
 set train [icarus pulse_train pulse.vvp "+model_params=$params +pulses=1000 +period_us=5000" {vdl_last_end_mv vdl_after_train_mv timeouts pulses}]
-if {[dict get $train pulses] != 1000} {
-    fail "the pulse train fired [dict get $train pulses] pulses"
-}
-
-puts [format "residual_realtime_mv = %.5f" [expr {abs([dict get $single residual_first_mv])}]]
-puts [format "residual_realtime_signed_mv = %.5f" [dict get $single residual_first_mv]]
-puts [format "residual_1000_mv = %.5f" [expr {abs([dict get $train vdl_last_end_mv])}]]
-puts [format "residual_1000_signed_mv = %.5f" [dict get $train vdl_last_end_mv]]
-puts [format "vdl_after_train_mv = %.5f" [dict get $train vdl_after_train_mv]]
-puts "timeouts = [expr {[dict get $single timeouts] + [dict get $train timeouts]}]"
+puts [pulse_figures $single $train]
 puts [format "transistor_trip_error_mv = %.5f" [dict get $monitor trip_error_mv]]
