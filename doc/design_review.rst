@@ -37,7 +37,10 @@ First review
      - Short held through SHORT, IDLE, WAKE and reset, opened just before
        the cathodic bridge.
      - ``pulse`` prints ``vdl_gap_mv``, the C_DL voltage after the idle gap
-       with the short held. The 1,000-pulse model figure is pending.
+       with the short held. ``model`` runs 1,000 real-time pulses at 200 Hz
+       with the real sequencer and prints ``residual_1000_mv`` (stretch row
+       ``model_residual_1000``), which stays within a few percent of the
+       single pulse's residual.
    * - R3
      - C_IN carries the whole stimulus rail in power-down (5.5 V on a MiM
        capacitor).

@@ -155,6 +155,23 @@ for {set index 0} {$index < [llength $rows]} {incr index $stride} {
     lappend vdl [expr {$v_dl * 1e3}]
     lappend current [expr {$i_el * 1e6}]
 }
-write_png [file join $out pulse.png] 640 520 "Two real-time pulses at full scale, typical" \
+
+# the residual: C_DL around the end of the last anodic phase, every point
+set anodic_end {}
+foreach row $rows {
+    if {[lindex $row 4] > 0.9} { set anodic_end [lindex $row 0] }
+}
+if {$anodic_end eq ""} { fail "$waveform: no anodic phase" }
+set zoom_times {}
+set zoom_vdl {}
+foreach row $rows {
+    lassign $row time v_dl
+    if {$time > $anodic_end - 30e-6 && $time < $anodic_end + 60e-6} {
+        lappend zoom_times [expr {$time * 1e6}]
+        lappend zoom_vdl [expr {$v_dl * 1e3}]
+    }
+}
+write_png [file join $out pulse.png] 640 760 "Two real-time pulses at full scale, typical" \
     "[panel 80 40 520 190 "time (us)" "C_DL (mV)" [list [list "" "#1f5fbf" $times $vdl]]]\
-[panel 80 290 520 190 "time (us)" "electrode current (uA)" [list [list "" "#d0602a" $times $current]]]"
+[panel 80 290 520 190 "time (us)" "electrode current (uA)" [list [list "" "#d0602a" $times $current]]]\
+[panel 80 540 520 170 "time (us), end of the second anodic phase and the short" "C_DL (mV)" [list [list "" "#1f5fbf" $zoom_times $zoom_vdl]]]"
