@@ -111,17 +111,16 @@ crossings: all build/crossings.cases
 	@mkdir -p runs
 	tclsh scripts/record_runs.tcl build/crossings.cases runs/crossings.md $(JOBS)
 
-# Datasheet plots: DNL at typical, full scale against TRIM at three corners, and
-# the real-time pulse at typical, which make realtime must have recorded first
-PLOT_RUNS := build/plots
+# Datasheet plots: DNL at typical, full scale against TRIM at three corners
+# (recorded in runs/plots.md), and the real-time pulse at typical, which
+# make realtime must have recorded first
+PLOT_RUNS := build/runs
 .PHONY: plots
 plots: all
-	signoff sim $(CONFIG) dnl --corner tt --samples 0 --out $(PLOT_RUNS)/dnl
-	for corner in tt slow fast; do \
-	  signoff sim sweeps/plots.toml trim_curve --corner $$corner --out $(PLOT_RUNS)/trim_$$corner || exit 1; \
-	done
-	tclsh scripts/plots.tcl doc $(PLOT_RUNS)/dnl/spec/dnl/tt/dnl_codes.txt \
+	signoff sim $(CONFIG) dnl --corner tt --samples 0 --out $(PLOT_RUNS)/plots_dnl
+	tclsh scripts/record_runs.tcl sweeps/plots.cases runs/plots.md $(JOBS)
+	tclsh scripts/plots.tcl doc $(PLOT_RUNS)/plots_dnl/spec/dnl/tt/dnl_codes.txt \
 	  $(PLOT_RUNS)/trim_tt/spec/trim_curve/tt_temp_27/trim_curve.txt \
 	  $(PLOT_RUNS)/trim_slow/spec/trim_curve/slow_temp_27/trim_curve.txt \
 	  $(PLOT_RUNS)/trim_fast/spec/trim_curve/fast_temp_27/trim_curve.txt \
-	  build/runs/realtime_tt/spec/realtime/tt_scale_10_twake_20_vcs_4.5/pulse_waveform.txt
+	  $(PLOT_RUNS)/realtime_tt/spec/realtime/tt_scale_10_twake_20_vcs_4.5/pulse_waveform.txt
