@@ -76,7 +76,8 @@ layout-png: build/layout/sink_array.gds
 # corner:VCS; the rail is passed to the benches whose rows hold it at 4.5 V
 # (the pulse, the offset), which would otherwise run there and miss the crossing;
 # three mismatch samples go only to the benches with sample rows (any other
-# bench would run on a mismatch sample instead of the nominal circuit)
+# bench would run on a mismatch sample instead of the nominal circuit), and the
+# offset bench keeps its 30, because a 3-sigma row over three samples says little
 CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_low:4.5 ff_rc_high:5.5
 # longest first, so that the five pulse runs start together
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
@@ -103,7 +104,7 @@ build/crossings.cases: Makefile
 	@for bench in $(CROSSING_BENCHES); do for pair in $(CROSSING_CORNERS); do \
 	  corner=$${pair%%:*}; vcs=$${pair#*:}; \
 	  case $$bench in pulse|offset) rail="--at vcs=$$vcs" ;; *) rail="" ;; esac; \
-	  case $$bench in dnl|offset|trim) samples="--samples 3" ;; *) samples="" ;; esac; \
+	  case $$bench in dnl|trim) samples="--samples 3" ;; *) samples="" ;; esac; \
 	  echo "$$bench-$$corner sweeps/crossings.toml $$bench --corner $$corner $$rail $$samples" >> $@; \
 	done; done
 

@@ -41,13 +41,13 @@ C {sky130_fd_pr/nfet_01v8.sym} -620 360 0 0 {name=MOFFNCAS L=0.5 W=0.42 nf=1 ad=
 C {lab_wire.sym} -680 60 0 0 {name=l5 lab=NCAS}
 C {lab_pin.sym} -640 360 0 0 {name=l6 lab=ENB}
 T {folded-cascode amplifier} -420 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=MTAIL L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=22 model=pfet_01v8 spiceprefix=X}
-T {22 units, 0.6 V across it at the slow corner} 40 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=MTAIL L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=26 model=pfet_01v8 spiceprefix=X}
+T {26 units, for the time constant at ff, 70 C, high C} 40 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -420 0 0 {name=l7 lab=PTAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -240 0 0 {name=MINP L=0.35 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {LVT leaves the tail 0.3 V at VREF} -420 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -240 0 1 {name=MINM L=0.35 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {11 uA each, weak inversion for gm} 150 -170 0 0 0.2 0.2 {}
+T {13 uA each, weak inversion for gm} 150 -170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 60 -320 0 0 {name=l8 lab=TAIL}
 C {capa.sym} -220 -160 0 0 {name=CWREF m=1 value=20f device="wire estimate"}
 T {wire estimate} -300 -100 0 0 0.2 0.2 {}
@@ -62,9 +62,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 360 80 0 0 {name=MCASN2 L=0.5 W=4 nf=1 ad=1.16 as
 C {lab_pin.sym} -340 80 0 1 {name=l11 lab=NCAS}
 C {lab_pin.sym} 340 80 0 0 {name=l12 lab=NCAS}
 C {lab_wire.sym} -380 -150 3 0 {name=l13 lab=PMIR}
-C {sky130_fd_pr/nfet_01v8.sym} -360 360 0 1 {name=MSINK1 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=14 model=nfet_01v8 spiceprefix=X}
-T {14 units each} -540 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 360 0 0 {name=MSINK2 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=14 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -360 360 0 1 {name=MSINK1 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
+T {16 units each, 3 uA left for the cascodes} -540 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 360 0 0 {name=MSINK2 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -340 360 0 1 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 340 360 0 0 {name=l15 lab=IBIAS}
 C {lab_wire.sym} -240 220 0 0 {name=l16 lab=FOLD1}

@@ -341,6 +341,36 @@ Sample window too short at the slow corner
    for 30 cycles of INTER, followed by the monitor reset and CMP_EN, so C_H
    settles to well under 1 mV.
 
+Time constant at fast transistors with high capacitance
+   At the crossing of ff with high R and C (1.98 V, 70 C) the amplify time
+   constant read 50.8 ns against the 50 ns of its row (``monitor_loop``),
+   with 40.7 ns at the worst sign-off corner. The step response there is a
+   single pole (51 ns over the whole tail in a scratch run with 0.1 ns
+   steps), so the bench's 20 ns steps are not the cause. Nearly all of the
+   amplifier's load is MiM, which is 11.5% above nominal at its high corner,
+   so the time constant rises by about a quarter from the fast corner (low
+   C) to this crossing. At 70 C the pair, at 11 uA a side, gave only
+   166 uS (gm/Id of 15 per volt). The bench feeds IBIAS from a fixed 10 uA,
+   so the resistor corner plays no part. The tail is now 26 units and each
+   sink 16, so each side of the pair carries 13 uA and the cascodes keep
+   their 3 uA. The time constant is now 46.1 ns at that crossing and 34.8
+   to 36.1 ns at the sign-off corners, for 3.9 uA more active current
+   (111.8 uA at typical) and 0.5 deg less phase margin (61.7 deg at slow).
+   We also tried a 90 um pair at the old currents in a scratch run. It gave
+   49.0 ns, because the wider pair gains little gm/Id and adds gate
+   capacitance (monitor_loop runs of 2026-12-21, schematic).
+
+Offset band from three samples
+   The crossings' sweep runs three mismatch samples, and the 3-sigma band of
+   the offset read -12.7 to +11.6 mV at slow with VCS at 5.5 V and at both
+   fast crossings at 1.62 V. Those three samples are -3.9, -1.7 and +3.9 mV,
+   so their sigma comes out near 4 mV where thirty samples give about 2 mV.
+   With the row's 30 samples the band at those crossings is -6.4 to
+   +6.7 mV, like the -6.2 to +6.3 mV of the sign-off corners, so the
+   circuit needed no change for it. With the larger tail of the note above
+   the bands are -6.4 to +6.8 mV and -6.1 to +6.3 mV (offset runs of
+   2026-12-21, schematic).
+
 whole circuit
 -------------
 
