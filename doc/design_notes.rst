@@ -456,3 +456,41 @@ Step collapse in the interphase
    ran through the interphase. The comparator's stack nodes also got their
    wire estimates (2 fF each), which they lacked.
 
+
+The deciding CMP edge in real time
+   The first real-time run (``runs/realtime_first.md``, commit 84d73d2) read
+   352 and 223 cycles from the trip to the bridge turning off at typical and
+   fast, against about one in the scaled pulse. The bench took the first CMP
+   rise after the anodic phase began, and in real time CMP rises for about
+   3 ns at some strobes whose decision is low (27 of about 360 at typical,
+   with VOUT 0.3 to 0.47 V below VHOLD, from the waveform of the second
+   run). The comparator's SR latch drives CMP from QB, so a partial SET
+   pulse while the StrongARM's outputs both fall at the start of an
+   evaluation reaches CMP before the latch regenerates. The sequencer reads
+   CMP only on the falling edge, half a cycle later, so it ignores them. The
+   bench now takes the last CMP rise, which is the decision that ends the
+   phase, and reads 1.00 cycles in real time at typical and fast
+   (``runs/realtime.md``). A block that used CMP without the clock would
+   see the pulses.
+
+Held value in the real-time hold
+   VHOLD tracks VOUT through about 3.4% of coupling while it holds: it
+   drops 15.6 mV when the monitor resets after the sample and comes back as
+   VOUT rises in the anodic phase, so at the trip, where VOUT is back near
+   the sampled value, the coupling has cancelled. What is left is a rise of
+   2.5 mV at typical and 2.3 mV at fast from the sample to the strobe before
+   the trip (``runs/realtime.md``), against the 1 mV of finding R15. The
+   sample switch alone leaks under 0.26 mV over 450 us (``monitor`` bench),
+   so the rest builds up over the 390 or so comparator strobes, whose
+   kickback lands on the floating hold node and not on the driven VOUT. It
+   moves the trip by about 1.2 mV of storage droop, about 2.4 mV of residual
+   in real time. Not mended yet. Fewer strobes (CMP_EN raised later in
+   INTER) would cut it by a sixth at most.
+
+Trim span at the slow corner
+   The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to
+   +15.21% at fast, but -15.98% to +14.96% at slow (``runs/plots.md``),
+   because the string's taps are spaced for the typical sheet resistance
+   and the PMOS copies' error differs between corners. The trimmed full
+   scale still lands within 0.51% of 700 uA at every corner and supply,
+   which is what the span is for.
