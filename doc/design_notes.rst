@@ -489,8 +489,9 @@ Held value in the real-time hold
 
 Trim span at the slow corner
    The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to
-   +15.21% at fast, but -15.98% to +14.96% at slow (``runs/plots.md``),
-   because the string's taps are spaced for the typical sheet resistance
-   and the PMOS copies' error differs between corners. The trimmed full
-   scale still lands within 0.51% of 700 uA at every corner and supply,
-   which is what the span is for.
+   +15.21% at fast, but -15.98% to +14.96% at slow (``runs/plots.md``).
+   The span is set by ratios of the string's taps, so sheet resistance
+   alone would not move it. What shortens it at slow (the copies' error at
+   other currents, or the op-amp's offset against a smaller tap voltage) was
+   not traced. The trimmed full scale still lands within 0.51% of 700 uA at
+   every corner and supply, which is what the span is for.
