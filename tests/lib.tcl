@@ -37,3 +37,27 @@ proc check {name condition} {
         incr ::failures
     }
 }
+
+# The lines of a deck from the one starting with $first to the one starting with $last
+proc lines_between {text first last} {
+    set start [string first "\n$first" $text]
+    set stop [string first "\n$last" $text $start]
+    if {$start < 0 || $stop < 0} {
+        error "no lines from '$first' to '$last'"
+    }
+    set end [string first "\n" $text [expr {$stop + 1}]]
+    return [string range $text [expr {$start + 1}] [expr {$end - 1}]]
+}
+
+# A figure within tolerance of its known value
+proc near {result name value tolerance} {
+    expr {[dict exists $result $name] && abs([dict get $result $name] - $value) <= $tolerance}
+}
+
+# A figure for a message, or none
+proc shown {result name} {
+    if {[dict exists $result $name]} {
+        return [dict get $result $name]
+    }
+    return none
+}

@@ -4,17 +4,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib.tcl]
 
-# The lines of a deck from the one starting with $first to the one starting with $last
-proc lines_between {text first last} {
-    set start [string first "\n$first" $text]
-    set stop [string first "\n$last" $text $start]
-    if {$start < 0 || $stop < 0} {
-        error "no lines from '$first' to '$last'"
-    }
-    set end [string first "\n" $text [expr {$stop + 1}]]
-    return [string range $text [expr {$start + 1}] [expr {$end - 1}]]
-}
-
 # Runs a deck; returns its figures and whether its log holds a line that
 # model/fit.tcl takes for a failed run
 proc run_deck {deck} {
@@ -35,17 +24,6 @@ proc run_deck {deck} {
         }
     }
     return [list $found $flagged]
-}
-
-proc near {result name value tolerance} {
-    expr {[dict exists $result $name] && abs([dict get $result $name] - $value) <= $tolerance}
-}
-
-proc shown {result name} {
-    if {[dict exists $result $name]} {
-        return [dict get $result $name]
-    }
-    return none
 }
 
 set tmpdir [file join $root build tests model_monitor]
