@@ -462,9 +462,9 @@ The deciding CMP edge in real time
    352 and 223 cycles from the trip to the bridge turning off at typical and
    fast, against about one in the scaled pulse. The bench took the first CMP
    rise after the anodic phase began, and in real time CMP rises for about
-   3 ns at some strobes whose decision is low (27 of about 360 at typical,
-   with VOUT 0.3 to 0.47 V below VHOLD, from the waveform of the second
-   run). The comparator's SR latch drives CMP from QB, so a partial SET
+   3 ns at some strobes whose decision is low (23 of 357 at typical and 11
+   of 356 at fast before the deciding one, with VOUT 0.25 to 0.47 V below
+   VHOLD, from the waveforms of the run in ``runs/realtime.md``). The comparator's SR latch drives CMP from QB, so a partial SET
    pulse while the StrongARM's outputs both fall at the start of an
    evaluation reaches CMP before the latch regenerates. The sequencer reads
    CMP only on the falling edge, half a cycle later, so it ignores them. The
@@ -474,17 +474,20 @@ The deciding CMP edge in real time
    see the pulses.
 
 Held value in the real-time hold
-   VHOLD tracks VOUT through about 3.4% of coupling while it holds: it
-   drops 15.6 mV when the monitor resets after the sample and comes back as
+   VHOLD tracks VOUT through about 3% of coupling while it holds: it drops
+   15.5 mV for the 483 mV step of VOUT when the monitor resets after the
+   sample at typical (16.9 mV for 551 mV at fast), and comes back as
    VOUT rises in the anodic phase, so at the trip, where VOUT is back near
    the sampled value, the coupling has cancelled. What is left is a rise of
    2.5 mV at typical and 2.3 mV at fast from the sample to the strobe before
-   the trip (``runs/realtime.md``), against the 1 mV of finding R15. The
-   sample switch alone leaks under 0.26 mV over 450 us (``monitor`` bench),
-   so the rest builds up over the 390 or so comparator strobes, whose
-   kickback lands on the floating hold node and not on the driven VOUT. It
-   moves the trip by about 1.2 mV of storage droop, about 2.4 mV of residual
-   in real time. Not mended yet. Fewer strobes (CMP_EN raised later in
+   the trip (``runs/realtime.md``, commit 23b7b6d), against the 1 mV of
+   finding R15. The sample switch alone moves it 0.068 mV over 450 us at
+   fast (``monitor`` bench, CI run of commit 23b7b6d). The rest comes while
+   the comparator strobes about 390 times, and its kickback, which lands on
+   the floating hold node and not on the driven VOUT, is the likely cause.
+   No run with the strobes stopped was made to show it. The change moves
+   the trip by about 1.2 mV of storage droop, about 2.4 mV of residual in
+   real time. Not mended yet. Fewer strobes (CMP_EN raised later in
    INTER) would cut it by a sixth at most.
 
 Trim span at the slow corner
@@ -494,4 +497,5 @@ Trim span at the slow corner
    alone would not move it. What shortens it at slow (the copies' error at
    other currents, or the op-amp's offset against a smaller tap voltage) was
    not traced. The trimmed full scale still lands within 0.51% of 700 uA at
-   every corner and supply, which is what the span is for.
+   every corner and supply (CI run of commit 23b7b6d), which is what the
+   span is for.

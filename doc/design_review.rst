@@ -134,8 +134,12 @@ First review
      - Hold leakage feared at 20 to 45 mV over the real-time hold.
      - minor
      - Sample switch holds with both devices reverse-biased.
-     - ``monitor`` block bench, row ``monitor_hold_droop`` (0.26 mV over
-       450 us at the fast corner). The real-time pulse is pending.
+     - ``monitor`` block bench, row ``monitor_hold_droop`` (0.068 mV over
+       450 us at the fast corner, CI run of commit 23b7b6d). ``make
+       realtime`` prints ``hold_droop_mv`` in the real-time pulse: 2.3 mV at
+       fast and 2.5 mV at typical (``runs/realtime.md``), which misses 1 mV.
+       The comparator's kickback on the hold node is the likely cause (not
+       traced). It stays in ``signoff/pending`` (design notes).
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
      - minor

@@ -1,0 +1,262 @@
+Raivel stimulus DAC
+===================
+
+Raivel is a 6-bit current-sink stimulus DAC hard macro on SKY130 for a
+wireless neural stimulator. It delivers charge-balanced biphasic pulses of
+up to 700 uA in 11.1 uA steps from an off-chip storage capacitor C_S, and
+powers down between pulses fired at 20 to 200 Hz.
+
+A pulse has a cathodic phase of fixed length and an anodic phase at the
+same current. The charge drawn from C_S in the cathodic phase shows up as
+its droop, which the macro amplifies and holds. The anodic phase ends when
+its own droop matches the held value, so both phases move the same charge
+without the macro knowing the electrode's impedance. A passive short then clears what is left on
+the electrode, and stays closed until the next pulse. The sequencer that
+runs all of this is part of the macro, so the SoC only sets the amplitude
+and the timing and raises FIRE.
+
+.. image:: sink_array_layout.png
+   :width: 60%
+
+The sink array as drawn (``make layout-png``, from ``layout/sink_array.tcl``).
+
+Blocks
+------
+
+============== ==============================================================
+Block          Function
+============== ==============================================================
+ref            Two-stage Miller op-amp V-to-I over a res_high_po string.
+               TRIM[4:0] picks the string tap, so full scale moves in 1%
+               steps.
+sink_array     63 cascoded g5v0d10v5 units in binary groups, common-centroid,
+               with a master of four units and dummies.
+hbridge        Four g5v0d10v5 bridge switches driven from VCS through
+               cross-coupled level shifters, and two short switches.
+monitor        Capacitive-feedback amplifier (gain 2) on the sense line VCSS,
+               with reset, sample switch and hold capacitor.
+comparator     StrongARM latch with an SR latch behind it, strobed by CLK.
+raivel_seq     The pulse sequencer (SystemVerilog, sky130_fd_sc_hd).
+============== ==============================================================
+
+Pins
+----
+
+============ ========= ================ ==========================================
+Pin          Direction Level            Function
+============ ========= ================ ==========================================
+VDD, VSS     supply    1.62 to 1.98 V   core rail, source of every bias current
+VSS_SINK     supply    0 V              return of the stimulus current, bonded
+                                        apart from VSS
+VCS          supply    4.5 to 5.5 V     storage node, C_S off-chip, carries the
+                                        stimulus current
+VCSS         input     VCS              sense line, tied at C_S apart from VCS
+VREF         input     0.600 V          reference voltage, MOS gates only
+EA, EB       analog    0 to VCS         electrode pair, EA is the cathode
+CLK          input     VDD              sequencer clock and comparator strobe,
+                                        1 MHz
+RST_N        input     VDD              asynchronous reset, released on CLK
+FIRE         input     VDD              starts one pulse, synchronised inside
+CODE[5:0]    input     VDD              amplitude, 63 is 700 uA
+TRIM[4:0]    input     VDD              full-scale trim, 16 is the middle
+TCATH[8:0]   input     VDD              cathodic length in CLK cycles, clamped
+                                        to 400
+TWAKE[7:0]   input     VDD              wake-up wait in CLK cycles, at least 3
+CHG_EN       output    VDD              high while the charger may feed C_S
+BUSY         output    VDD              pulse in progress
+TOUT         output    VDD              last anodic phase ended by the timeout
+EARLY_TRIP   output    VDD              last anodic phase ended before half of
+                                        TCATH
+============ ========= ================ ==========================================
+
+Operating conditions
+--------------------
+
+================================ =================================================
+Condition                        Value
+================================ =================================================
+Core supply VDD                  1.62 to 1.98 V
+Stimulus rail VCS before a pulse 4.5 to 5.5 V
+Temperature                      0 to 70 C
+CLK                              1 MHz
+Pulse rate                       20 to 200 Hz
+Storage capacitor C_S            1 uF, ESR at most 50 mohm
+C_S voltage coefficient          -4%/V or better between 4 and 5.5 V
+Electrode                        R_S 2 kohm in series with C_DL 500 nF
+Bond wires                       0.3 ohm each in VCS, VCSS and VSS_SINK
+================================ =================================================
+
+C_S must be a part whose capacitance changes by at most 4% per volt over
+4 to 5.5 V, read from its vendor's DC-bias curve. The droop measures charge
+only if C_S is linear. A coefficient of -4%/V is what the whole-circuit
+pulse is simulated with, and the residual then stays within its limit at
+every corner. A class-II ceramic at 8%/V was estimated in the design review to
+add about 10 mV of residual.
+
+The charger must be disconnected while CHG_EN is low. The macro drops
+CHG_EN two cycles before the short opens and raises it again one cycle after
+the short closes.
+
+Pulse sequence
+--------------
+
+Counts are in CLK cycles. At 1 MHz one count is 1 us.
+
+============ ============== ===================================================
+State        Length         What happens
+============ ============== ===================================================
+IDLE         until FIRE     blocks off, short closed, CHG_EN high
+WAKE         TWAKE          blocks on, CHG_EN low for the last two cycles
+CATH         TCATH + 2      short opens, monitor released, bridge cathodic for
+                            TCATH cycles
+INTER        100            bridge off, droop sampled onto C_H, monitor reset,
+                            comparator armed
+ANOD         to the trip    monitor released, bridge anodic until the
+                            comparator trips, or 1.25 x TCATH (TOUT)
+bridge off   1              bridge and short both open
+SHORT        100            short closed, CHG_EN high, then IDLE
+============ ============== ===================================================
+
+CODE, TCATH and TWAKE are latched when FIRE is accepted, so changes during
+a pulse take effect at the next one. FIRE during a pulse is ignored. RST_N
+low opens the bridge and closes the short at once. TWAKE must cover the
+wake-up time (20 us is enough at every corner), so 20 is the setting at
+1 MHz.
+
+The anodic phase ends within about one cycle of the comparator's decision.
+A decision taken before half of TCATH points to a dead monitor or an open
+sense line and raises EARLY_TRIP. An anodic phase that reaches 1.25 x TCATH
+raises TOUT. Both stay up until the next FIRE, so the SoC can read them
+after BUSY falls.
+
+Trim procedure
+--------------
+
+Full scale depends on the res_high_po sheet resistance, so before trim it
+lies from -11.7% (slow) to +16.0% (fast) of 700 uA at the sign-off corners,
+and from -13.0% to +17.8% at the crossings of fast transistors with high
+resistors and slow transistors with low ones (``runs/crossings.md``). One trim code
+moves it by 1% of its value at TRIM = 16. Trim once in production test, at
+27 C and nominal VDD, and store the code in the SoC's non-volatile memory.
+
+1. Connect a precision resistor R_T (for example 1 kohm, 0.1%) between EA
+   and EB in place of the electrode, keep VCS at 5 V, and set CODE = 63,
+   TCATH = 400 and TWAKE = 20.
+2. Set TRIM = 16, raise FIRE, and measure the voltage across R_T during the
+   cathodic phase (after the first 20 us). Full scale is that voltage over
+   R_T.
+   This is the untrimmed full scale, which the test log should keep.
+3. Search the codes from the top bit down. Start from TRIM = 0, and for
+   each bit from 16 down to 1, add it to the code, fire and measure, and
+   keep it if full scale is still at or below 700 uA.
+4. Compare the code found with the next one up and keep whichever lands
+   closer to 700 uA.
+5. Store the code. It holds for every supply in range, and over 0 to 70 C
+   full scale moves by at most the drift below.
+
+Example, from the slow corner's curve below: TRIM = 16 gives 618.5 uA
+(-11.6%). Step 3 keeps 16 (618.5 uA), 8 (24, 667.8 uA) and 4 (28,
+692.5 uA), rejects 2 (30 would give 704.8 uA) and keeps 1 (29, 698.7 uA).
+Step 4 compares 29 with 30, which is 4.8 uA above 700 against 1.3 uA
+below, and keeps 29 (-0.19%).
+
+.. image:: trim.png
+   :width: 80%
+
+Full scale against TRIM at three corners, 27 C, 2 V sink (``make plots``,
+runs of ``bench/trim_curve.sp``, sink array extracted, every other cell
+schematic).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run, the CI run of ``make test`` on a
+clean clone of commit 23b7b6d (``signoff run signoff/raivel.toml``), over
+the corners typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C)
+and fast (ff, 1.98 V, 70 C, low R and C), unless the row names another run.
+Mismatch rows use 30 fixed seeds at each corner. The worst value over the
+corners is given with where it occurred. Source says whether the figure
+comes from the transistor-level schematics alone, from the schematics with
+the sink array's extracted layout (extracted array), or from the
+real-number model.
+
+======================================== ======================== ============ ===================== ================ ==================
+Parameter                                Conditions               Limit        Worst                 Where            Source
+======================================== ======================== ============ ===================== ================ ==================
+Resolution                                                                     6 bits
+LSB at full scale                        TRIM trimmed                          11.11 uA
+DNL                                      64 codes, 2 V sink,      0.5 LSB      0.275 LSB             slow, sample 5   extracted array
+                                         30 mismatch samples
+INL (endpoint)                           as DNL                   0.5 LSB      0.167 LSB             slow, sample 14  extracted array
+Full scale before trim                   TRIM = 16, 27 C          reported     -11.65% to +16.01%    slow to fast     extracted array
+Full scale after trim                    every supply, 27 C       2%           0.51%                 fast, 1.62 V     extracted array
+Full scale after trim, mismatch          30 samples               2%           0.63%                 fast, sample 22  extracted array
+Trimmed drift                            0 to 70 C                3%           2.26%                 slow             extracted array
+Compliance                               sink 2 V down to 0.8 V   1%           0.053%                slow, 0 C        extracted array
+Wake-up to within 2% of full scale       EN rising, 2 V sink      20 us        6.80 us               slow             extracted array
+Start-up from a VDD ramp                 EN high                  20 us        4.47 us               slow             extracted array
+Power-down current, both rails           VDD 1.98 V, VCS 5.5 V    500 nA       201 nA                fast, 70 C       extracted array
+Active current, both rails               stimulus excluded        160 uA       111.8 uA              tt               extracted array
+Cathodic current, whole circuit          code 63, TRIM = 16       665 to       699.3 uA              tt               extracted array
+                                                                  735 uA
+Residual on C_DL, scaled pulse           VCS 4.5 V, code 63       25 mV        15.9 mV               fast (12.6 tt,   extracted array
+                                                                                                     10.0 slow)
+Residual on C_DL, scaled pulse plus      goal                     25 mV        19.8 mV                                extracted array
+worst monitor and comparator offset
+Residual on C_DL, real-time pulse        C_S 1 uF, C_DL 500 nF,                11.2 mV               tt and fast      extracted array,
+                                         1 MHz                                                                        ``runs/realtime.md``
+Anodic over cathodic charge              scaled pulse             0.95 to 1.05 1.029                 fast             extracted array
+Monitor and comparator offset            30 samples, 3 sigma      12 mV        6.30 mV               slow             schematic
+Decision to bridge off                   scaled and real time     1.5 cycles   1.00 cycle            fast             extracted array
+Held-value change over the real-time     sample to trip           1 mV         2.5 mV (not met)      tt               extracted array,
+hold                                                                                                                  ``runs/realtime.md``
+VCS current bypassing the electrode      any phase edge           5 mA         2.74 mA               tt               extracted array
+V-to-I loop phase margin                 TRIM 0, 16 and 31        50 deg       66.7 deg              fast, TRIM 0     schematic
+Monitor loop phase margin                                         50 deg       61.7 deg              slow             schematic
+Monitor time constant                                             50 ns        36.1 ns               fast             schematic
+Model against transistors                every code, 2 V sink     0.2 LSB      0.034 LSB             tt, code 20      model
+Model residual, one real-time pulse                               25 mV        8.0 mV                fast             model
+Model residual after 1,000 pulses        200 Hz                   reported     8.1 mV                fast             model
+Sequencer setup and hold slack           10 MHz, 5% derate        0 ns         0.112 ns (hold)       fast library     routed layout
+Sink array area                          as drawn                              41,989 um2                             layout
+======================================== ======================== ============ ===================== ================ ==================
+
+Plots
+-----
+
+.. image:: dnl.png
+   :width: 80%
+
+DNL and INL against code at typical without mismatch, endpoint fit, 2 V
+sink (``make plots``, a run of ``bench/dnl.sp``, sink array extracted).
+
+.. image:: pulse.png
+   :width: 80%
+
+Two real-time pulses at full scale at typical, C_DL voltage and electrode
+current (``make realtime``, transistor level with the sink array extracted
+and every other cell schematic, the second pulse judged).
+
+Limitations
+-----------
+
+* The macro has no clock-loss detector. If CLK stops during a phase, the
+  bridge stays on until RST_N is asserted, so the SoC must keep CLK running
+  while BUSY is high.
+* The held droop moves by 2.3 to 2.5 mV over the real-time hold against the
+  1 mV that was aimed for, most likely from the comparator's kickback on the
+  hold capacitor. It is included in the residual figures above.
+* CMP shows pulses of about 3 ns at some strobes whose decision is low. The
+  sequencer reads CMP on the falling edge and ignores them, so CMP must not
+  be used without the clock.
+* At the slow corner the trim spans -15.98% to +14.96%, slightly short of
+  the nominal -16% to +15%. Every corner still trims to within the
+  full-scale limit.
+* The sequencer's layout comes from the stock OpenROAD flow and has not been
+  through DRC or LVS (the flow's own LVS step does not run as installed).
+  Its fast corner is timed with the 1.95 V library, 30 mV under the top of
+  the supply range, with a 5% derate.
+* The real-number model leaves out wake-up, the monitor's lag, the hold
+  droop, the charge drawn by the level shifters and the charger's turn-off
+  delay. Its real-time residual reads 3 to 4 mV under the transistor
+  level's.

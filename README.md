@@ -34,8 +34,8 @@ pulse.
 ## Results
 
 All figures below come from one run, the CI run of `make test` on a clean
-clone of commit 19baa59 on 2026-12-21 (`.ci/run`, empty HOME, exit 0,
-`SIGNOFF OPEN`), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+clone of commit 23b7b6d on 2026-12-21 (`.ci/run`, empty HOME, exit 0,
+`SIGNOFF PASS`), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Mismatch rows run
 30 fixed seeds at each corner. The sink array is simulated from its
 extracted layout (Magic, capacitance only) in every bench that holds it
@@ -54,15 +54,22 @@ column says which. The worst value is given with where it occurred.
 | Wake-up to within 2% | `wake` | 20 us | 6.80 us | slow | sink array extracted | met |
 | Start-up from VDD ramp | `startup` | 20 us | 4.47 us | slow | sink array extracted | met |
 | Power-down current, both rails | `pd` | 500 nA | 201 nA | fast | sink array extracted | met |
-| Active current, both rails | `active` | 160 uA | 107.9 uA | tt | sink array extracted | met |
+| Active current, both rails | `active` | 160 uA | 111.8 uA | tt | sink array extracted | met |
 | Whole-circuit cathodic current | `pulse` | 665 to 735 uA | 699.3 uA | tt | sink array extracted | met |
 | Whole-circuit residual on C_DL | `pulse` | 25 mV | 15.9 mV | fast (12.6 tt, 10.0 slow) | sink array extracted | met |
 | Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 1.029 | fast (1.023 slow) | sink array extracted | met |
-| Monitor and comparator offset as residual | `offset` | 25 mV | 3.92 mV | tt, sample 1 (90 samples) | schematic | met |
+| Monitor and comparator offset as residual | `offset` | 25 mV | 3.92 mV | slow, sample 1 (90 samples) | schematic | met |
 | Goal: residual_pulse + residual_offset | | 25 mV | 19.8 mV | | | met |
 | V-to-I loop phase margin | `ref_loop` | 50 deg | 70.0 deg | fast | schematic | met |
-| Monitor loop phase margin | `monitor_loop` | 50 deg | 62.2 deg | slow | schematic | met |
-| Model agreement, sequencer bench, flow | | | | | | not built, pending |
+| Monitor loop phase margin | `monitor_loop` | 50 deg | 61.7 deg | slow | schematic | met |
+| Model against the transistors, every code at a 2 V sink | `model` | 0.2 LSB | 0.034 LSB | tt, code 20 | model; ref, monitor, comparator, hbridge schematic, sink array extracted | met |
+| Model residual, one real-time pulse (stretch) | `model` | 25 mV | 7.99 mV | fast (7.03 tt, 5.05 slow) | model | met |
+| Model residual after 1,000 real-time pulses at 200 Hz (stretch) | `model` | reported | 8.13 mV | fast (7.16 tt, 5.14 slow) | model | reported |
+| Sequencer bench around the model, failed checks | `seq` | 0 | 0 | one run | RTL and model | met |
+| Unknown outputs from reset on, Icarus | `seq` | 0 | 0 | one run | RTL | met |
+| Setup and hold slack, slow library, 5% derate | `flow` | 0 ns | 8.447 / 0.376 ns | routed | OpenROAD, 10 MHz | met |
+| Setup and hold slack, fast library, 5% derate | `flow` | 0 ns | 9.522 / 0.112 ns | routed | OpenROAD, 10 MHz | met |
+| Violations after detailed routing | `flow` | 0 | 0 | routed | OpenROAD | met |
 
 Rows of our own, from the design reviews and the block benches:
 
@@ -76,6 +83,7 @@ Rows of our own, from the design reviews and the block benches:
 | MiM stress, powered down and VDD lost | `pd` | 5.0 V | 2.56 V | fast | sink array extracted | met |
 | MiM stress during the pulse | `pulse` | 5.0 V | 2.00 V | fast | sink array extracted | met |
 | VCS current at the phase edges | `pulse` | 5 mA | 2.74 mA | tt | sink array extracted | met |
+| Decision to bridge off | `pulse` | 1.5 cycles | 0.997 cycles | fast | sink array extracted | met |
 | Bridge switch on-resistance | `hbridge` | 100 ohm | 52.7 ohm | slow | schematic | met |
 | Lowest SINK voltage, cathodic end | `hbridge` | at least 0.8 V | 2.37 V | slow | schematic | met |
 | Bridge gate-source voltage | `hbridge` | 5.5 V | 5.4995 V | fast | schematic | met |
@@ -91,12 +99,12 @@ Rows of our own, from the design reviews and the block benches:
 | Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | schematic | met |
 | C_IN stress over rail ramps in every order | `monitor_rails` | 5.0 V | 2.59 V | fast, VDD 1.62 V, VCSS 5.5 V | schematic | met |
 | Hold droop over 450 us | `monitor` | 1 mV | 0.068 mV | fast | schematic | met |
-| Monitor tail headroom, largest droop | `monitor` | at least 0.3 V | 0.60 V | slow | schematic | met |
-| Monitor saturation margin, largest droop | `monitor` | at least 50 mV | 178 mV | tt | schematic | met |
-| Monitor gain error, largest droop | `monitor` | 5% | 0.36% | slow | schematic | met |
-| Monitor time constant | `monitor_loop` | 50 ns | 40.7 ns | slow | schematic | met |
-| Monitor and comparator offset, 3 sigma of 30 samples | `offset` | 12 mV | 6.31 mV | slow | schematic | met |
-| Comparator kickback (stretch) | `offset` | reported | -1.22 mV | tt | schematic | reported |
+| Monitor tail headroom, largest droop | `monitor` | at least 0.3 V | 0.59 V | slow | schematic | met |
+| Monitor saturation margin, largest droop | `monitor` | at least 50 mV | 179 mV | tt | schematic | met |
+| Monitor gain error, largest droop | `monitor` | 5% | 0.31% | slow | schematic | met |
+| Monitor time constant | `monitor_loop` | 50 ns | 36.1 ns | fast | schematic | met |
+| Monitor and comparator offset, 3 sigma of 30 samples | `offset` | 12 mV | 6.30 mV | slow | schematic | met |
+| Comparator kickback (stretch) | `offset` | reported | -1.79 to -1.23 mV | fast to tt | schematic | reported |
 | Monitor and comparator power-down | `monitor` | 70 nA | 5.2 nA | fast | schematic | met |
 
 The sink array alone has its own configuration, `signoff/sink_array.toml`:
@@ -117,6 +125,24 @@ strobe steps with the solver's settings.
 Longer sweeps, outside CI, with the commit and command of each case
 (sink array extracted, other cells schematic):
 
+- `runs/realtime.md` (`make realtime JOBS=2`, commit 23b7b6d): the whole
+  circuit in real time (C_S 1 uF, C_DL 500 nF, 350 us phases, 1 MHz clock,
+  TWAKE 20) at typical and fast. The second pulse leaves 11.2 mV on C_DL at
+  both (charge ratio 1.023 and 1.020), the anodic phase ends 1.00 cycle
+  after the deciding CMP edge, and the held value moves by 2.5 and 2.3 mV
+  over the hold, which misses the 1 mV of finding R15 (pending, see the
+  design notes). The model's own real-time residual at the same corners
+  (CI run above) is 7.0 and 8.0 mV, 3 to 4 mV under the transistors. The
+  model leaves out the monitor's lag and the held value's movement, and how
+  much of the gap each accounts for was not traced. The
+  first run of this target (`runs/realtime_first.md`, commit 84d73d2)
+  measured the trip from the first CMP rise and read hundreds of cycles,
+  which the design notes explain.
+- `runs/plots.md` (`make plots`): the trim curves behind the datasheet's
+  plot and its trim example. The trim spans -15.98% to +14.96% at slow, a
+  little short of the nominal span (stretch rows, design notes).
+- `runs/crossings_monitor.md`: the monitor's benches before and after its
+  tail current was raised, at the sign-off corners and the crossings.
 - `runs/variations.md` (`make variations JOBS=2`): the pulse at typical
   with another code, another electrode, both, FIRE inside a pulse and
   reset in the anodic phase. Every case that finished ran to the end with
@@ -220,23 +246,25 @@ means that every failing item is listed in `signoff/pending` with its reason.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing from Debian, and runs
-`make test`: the sequencer testbench, the Tcl tests of our own measurement
-code, then `signoff run` on every configuration in `signoff/`.
+`make test`: the sequencer bench and its count reader, the Tcl tests of our
+own measurement code, then `signoff run` on every configuration in `signoff/`.
 
-On a clean clone of commit 19baa59 with an empty HOME on 8 cores,
-`.ci/run` took 4,579 s (76 minutes, 2026-12-21) and exited 0. Five other
-whole-circuit pulse runs (the variations and the crossings) shared the
-machine for the whole of it. Of that time:
+On a clean clone of commit 23b7b6d with an empty HOME on 8 cores,
+`.ci/run` took 4,346 s (72 minutes, 2026-12-21) and exited 0, with both
+configurations at `SIGNOFF PASS`. Two real-time pulse runs (`make
+realtime`) shared the machine for its first hour. Of that time:
 
 | Stage | Wall time |
 |---|---|
 | build and own tests | under 1 minute |
-| `signoff run signoff/raivel.toml`, clean run (spec check) | 4,426 s |
-| its fault stage (the planted fault reran `active_current` at typical, caught at 210 uA) | 124 s |
-| `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 27 s |
+| `signoff run signoff/raivel.toml`, clean run (spec check) | 4,071 s |
+| its fault stage (three planted faults: `bias_copy_count` reran `active_current`, `cascode_bias_single` reran `model_agreement` at three corners, `decision_before_bridge` reran `sequencer_bench`; all caught) | 242 s |
+| `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 25 s |
 
 The three whole-circuit pulse runs start about 11 minutes into the spec
-check, after the mismatch benches, and then took about 65 minutes side
-by side with the five other pulse runs. CI aims at 30 minutes, and a pulse run at 15;
-neither is met (`pulse_run_time` in `signoff/pending`, and the design
-notes on the clock and on device bypass).
+check, after the mismatch benches, and then took 47 to 58 minutes side by
+side. CI aims at 30 minutes, and a pulse run at 15. Neither is met, and
+three recorded attempts at a faster pulse run (`runs/pulse_run_time.md`)
+were faster but wrong, so `pulse_run_time` stays in `signoff/pending` as
+out of reach with the deck's solver settings.
+
