@@ -164,8 +164,8 @@ below, and keeps 29 (-0.19%).
    :width: 80%
 
 Full scale against TRIM at three corners, 27 C, 2 V sink (``make plots``,
-runs of ``bench/trim_curve.sp``, sink array extracted, every other cell
-schematic).
+``runs/plots.md``, commit e67b1bf, runs of ``bench/trim_curve.sp``, sink
+array extracted, every other cell schematic).
 
 Electrical characteristics
 --------------------------
@@ -228,14 +228,20 @@ Plots
    :width: 80%
 
 DNL and INL against code at typical without mismatch, endpoint fit, 2 V
-sink (``make plots``, a run of ``bench/dnl.sp``, sink array extracted).
+sink (``make plots`` at commit e67b1bf, a run of ``bench/dnl.sp``, sink array
+extracted). With mismatch the worst DNL is 0.275 LSB (table above).
 
 .. image:: pulse.png
    :width: 80%
 
 Two real-time pulses at full scale at typical, C_DL voltage and electrode
-current (``make realtime``, transistor level with the sink array extracted
-and every other cell schematic, the second pulse judged).
+current, and the C_DL voltage around the end of the second anodic phase
+(``make realtime``, ``runs/realtime.md``, commit 23b7b6d, every cell from
+its schematic and the sink array from its extracted layout). The second
+pulse starts with 8.3 mV left from the first after the idle gap and ends
+11.2 mV higher, which is its residual. The 100 us short clears only part
+of it. At 200 Hz the short stays closed for at least 4 ms against an
+R_S C_DL of 1 ms, which leaves about 2% of a residual for the next pulse.
 
 Limitations
 -----------
