@@ -21,6 +21,8 @@ proc sink_parameters {sink} {
 }
 
 # Residuals and timeouts of one real-time pulse and of the 1,000-pulse train
+# The signed figures are in the model's sense of v_dl (EB side minus the R_S
+# side), the opposite of the pulse bench's vdl, so compare magnitudes.
 proc pulse_figures {single train} {
     if {[dict get $train pulses] != 1000} {
         fail "the pulse train fired [dict get $train pulses] pulses"
