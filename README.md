@@ -40,7 +40,7 @@ high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Mismatch rows run
 30 fixed seeds at each corner. The sink array is simulated from its
 extracted layout (Magic, capacitance only) in every bench that holds it
 (`dnl`, `trim`, `drift`, `compliance`, `wake`, `startup`, `pd`, `active`,
-`pulse`); every other cell is simulated from its schematic. The Netlist
+`pulse`, `model`), and every other cell from its schematic. The Netlist
 column says which. The worst value is given with where it occurred.
 
 | Row | Bench | Limit | Worst | Where | Netlist | Status |
@@ -62,7 +62,7 @@ column says which. The worst value is given with where it occurred.
 | Goal: residual_pulse + residual_offset | | 25 mV | 19.8 mV | | | met |
 | V-to-I loop phase margin | `ref_loop` | 50 deg | 70.0 deg | fast | schematic | met |
 | Monitor loop phase margin | `monitor_loop` | 50 deg | 61.7 deg | slow | schematic | met |
-| Model against the transistors, every code at a 2 V sink | `model` | 0.2 LSB | 0.034 LSB | tt, code 20 | model; ref, monitor, comparator, hbridge schematic, sink array extracted | met |
+| Model against the transistors, every code at a 2 V sink | `model` | 0.2 LSB | 0.034 LSB | tt, code 20 | model, fitted from ref, monitor, comparator and hbridge schematics and the extracted sink array | met |
 | Model residual, one real-time pulse (stretch) | `model` | 25 mV | 7.99 mV | fast (7.03 tt, 5.05 slow) | model | met |
 | Model residual after 1,000 real-time pulses at 200 Hz (stretch) | `model` | reported | 8.13 mV | fast (7.16 tt, 5.14 slow) | model | reported |
 | Sequencer bench around the model, failed checks | `seq` | 0 | 0 | one run | RTL and model | met |
@@ -119,7 +119,7 @@ typical (2026-12-21, not kept) read 4.2 mV of residual (charge ratio 1.009), wit
 its wire estimates, C_S as a charge-defined capacitor, the default abstol
 and no wire estimates on the comparator's stack nodes. What moved the
 figure to 12.6 mV (the judged anodic phase 0.6 us longer) is not pinned
-down; the design note on device bypass shows that it moves by a few
+down. The design note on device bypass shows that it moves by a few
 strobe steps with the solver's settings.
 
 Longer sweeps, outside CI, with the commit and command of each case
@@ -258,7 +258,7 @@ realtime`) shared the machine for its first hour. Of that time:
 |---|---|
 | build and own tests | under 1 minute |
 | `signoff run signoff/raivel.toml`, clean run (spec check) | 4,071 s |
-| its fault stage (three planted faults: `bias_copy_count` reran `active_current`, `cascode_bias_single` reran `model_agreement` at three corners, `decision_before_bridge` reran `sequencer_bench`; all caught) | 242 s |
+| its fault stage (three planted faults: `bias_copy_count` reran `active_current`, `cascode_bias_single` reran `model_agreement` at three corners, `decision_before_bridge` reran `sequencer_bench`, all caught) | 242 s |
 | `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 25 s |
 
 The three whole-circuit pulse runs start about 11 minutes into the spec
