@@ -487,8 +487,13 @@ Held value in the real-time hold
    the floating hold node and not on the driven VOUT, is the likely cause.
    No run with the strobes stopped was made to show it. The change moves
    the trip by about 1.2 mV of storage droop, about 2.4 mV of residual in
-   real time. Not mended yet. Fewer strobes (CMP_EN raised later in
-   INTER) would cut it by a sixth at most.
+   real time. Three scratch runs at fast with a larger C_H
+   (``runs/r15_hold_attempts.md``) cut the change to 1.18 mV (4 pF), 1.22 mV
+   (4 pF with a sample switch twice as wide) and 0.81 mV (6 pF), about as
+   1/C_H, which fits the kickback. But the residual rose from 11.2 mV to
+   14.3 and 15.9 mV, so the held value's change is not what sets it, and
+   none was adopted. Fewer strobes (CMP_EN raised later in INTER) would cut
+   the change by a sixth at most.
 
 Trim span at the slow corner
    The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to

@@ -139,7 +139,9 @@ First review
        realtime`` prints ``hold_droop_mv`` in the real-time pulse: 2.3 mV at
        fast and 2.5 mV at typical (``runs/realtime.md``), which misses 1 mV.
        The comparator's kickback on the hold node is the likely cause (not
-       traced). It stays in ``signoff/pending`` (design notes).
+       traced). Three runs with a larger C_H (``runs/r15_hold_attempts.md``)
+       met 1 mV at 6 pF but raised the residual from 11.2 to 15.9 mV, so
+       none was adopted. It stays in ``signoff/pending`` (design notes).
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
      - minor
