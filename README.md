@@ -138,6 +138,9 @@ Longer sweeps, outside CI, with the commit and command of each case
   first run of this target (`runs/realtime_first.md`, commit 84d73d2)
   measured the trip from the first CMP rise and read hundreds of cycles,
   which the design notes explain.
+- `runs/r15_hold_attempts.md`: three real-time runs at fast with a larger
+  hold capacitor. 6 pF brings the held value's change to 0.81 mV but raises
+  the residual to 15.9 mV, so none was adopted (pending).
 - `runs/plots.md` (`make plots`): the trim curves behind the datasheet's
   plot and its trim example. The trim spans -15.98% to +14.96% at slow, a
   little short of the nominal span (stretch rows, design notes).
