@@ -83,7 +83,7 @@ proc main {} {
     file mkdir $work
 
     # bench around the model
-    run $work/seq_bench_compile.log iverilog -g2012 -o $work/seq_bench.vvp -s seq_bench \
+    run $work/seq_bench_compile.log iverilog -g2012 -I bench -o $work/seq_bench.vvp -s seq_bench \
         bench/seq_bench.sv rtl/raivel_seq.sv model/raivel_model.sv
     set text [run $work/seq_bench.log vvp -n $work/seq_bench.vvp \
         +model_params=model/nominal.params]
@@ -91,7 +91,7 @@ proc main {} {
     set failures [count $text failures]
 
     # reset test, with the inputs driven from time zero and unknown until release
-    run $work/seq_reset_compile.log iverilog -g2012 -o $work/seq_reset.vvp -s seq_reset \
+    run $work/seq_reset_compile.log iverilog -g2012 -I bench -o $work/seq_reset.vvp -s seq_reset \
         bench/seq_reset.sv rtl/raivel_seq.sv
     set unknown 0
     foreach {variant plusargs} {driven {} unknown +inputs_unknown} {

@@ -164,11 +164,7 @@ module seq_bench;
   endtask
 
   // FIRE for four cycles, then wait for the pulse to end
-  task automatic fire();
-    @(negedge CLK) FIRE = 1'b1;
-    repeat (4) @(negedge CLK);
-    FIRE = 1'b0;
-  endtask
+  `include "seq_fire.svh"
 
   task automatic wait_done(input string label);
     int guard = 0;

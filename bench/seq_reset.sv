@@ -66,11 +66,7 @@ module seq_reset;
     comparator_on = 1;
   endtask
 
-  task automatic fire();
-    @(negedge CLK) FIRE = 1'b1;
-    repeat (4) @(negedge CLK);
-    FIRE = 1'b0;
-  endtask
+  `include "seq_fire.svh"
 
   task automatic wait_done();
     repeat (20) @(negedge CLK);

@@ -120,7 +120,7 @@ SHORT        100            short closed, CHG_EN high, then IDLE
 CODE, TCATH and TWAKE are latched when FIRE is accepted, so changes during
 a pulse take effect at the next one. FIRE during a pulse is ignored. RST_N
 low opens the bridge and closes the short at once. TWAKE must cover the
-wake-up time (20 us is enough at every corner), so 20 is the setting at
+wake-up time (at most 6.8 us, table below), so 20 is the setting at
 1 MHz.
 
 The anodic phase ends within about one cycle of the comparator's decision.
@@ -133,7 +133,8 @@ Trim procedure
 --------------
 
 Full scale depends on the res_high_po sheet resistance, so before trim it
-lies from -11.7% (slow) to +16.0% (fast) of 700 uA at the sign-off corners,
+lies from -11.7% (slow) to +16.0% (fast) of 700 uA at the sign-off corners
+(CI run of commit 23b7b6d),
 and from -13.0% to +17.8% at the crossings of fast transistors with high
 resistors and slow transistors with low ones (``runs/crossings.md``). One trim code
 moves it by 1% of its value at TRIM = 16. Trim once in production test, at

@@ -71,7 +71,9 @@ First review
      - serious
      - String resistors at least 1.41 um wide.
      - ``make netlist`` fails on any narrower res_high_po
-       (``cells/resistor_width.tcl``). The run at the crossings is pending.
+       (``cells/resistor_width.tcl``). At the crossings the trimmed full
+       scale holds within 0.55% (``runs/crossings.md``, ss with low R and C
+       and ff with high R and C, mismatch included).
    * - R7
      - The short closes within a nanosecond while PA takes tens of
        nanoseconds to open, shorting VCS through about 20 mA.
@@ -126,7 +128,7 @@ First review
        on the electrode.
      - minor
      - Reset closes the short, timeout at 1.25 x TCATH with TOUT. A
-       clock-loss detector is not built yet.
+       clock-loss detector is not built.
      - ``seq`` resets in every state and runs the comparator stuck low
        into the timeout. The clock-loss detector is not built and stays in
        ``signoff/pending``.
@@ -258,7 +260,7 @@ row of ``signoff/raivel.toml`` or a recorded run.
        at 8%/V gives about 9.6 mV of residual.
      - serious
      - The pulse bench's C_S has a coefficient of -4%/V, the bound that the
-       datasheet (not written yet) is to give, and the goal holds with it.
+       datasheet gives, and the goal holds with it.
      - ``pulse``: the rows ``residual_pulse`` and the goal are judged with
        the charge-defined C_S.
    * - C5

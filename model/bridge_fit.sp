@@ -10,6 +10,7 @@ Rvdd vdd_src vdd 0.5
 Cvdd vdd 0 100n
 Vcharger charger 0 {vcs_pulse}
 Rcharger charger cs 100
+* C_S with its ESR and bond wire, as in the pulse bench
 Cs cs 0 1u
 Resr cs vcs 0.35
 
@@ -22,7 +23,9 @@ Vel_meas el_meas ea 0
 Itest_a 0 ea pwl(0 10u 2u 10u 2.05u 0)
 Itest_b 0 eb pwl(0 10u 2u 10u 2.05u 0)
 
-* sink: a bench current source into a g5v0d10v5 mirror stands in for sink_array
+* sink: a bench current source into a g5v0d10v5 mirror stands in for
+* sink_array, 1:10 for 700 uA, and 1 pF estimates the drain capacitance of
+* the array's 63 cascodes
 Isink_ref sink_bias_sup sink_gate 70u
 Vsink_bias sink_bias_sup 0 3.3
 XMsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1

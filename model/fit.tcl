@@ -56,11 +56,13 @@ proc figures {log names} {
     return $found
 }
 
-# Runs a deck of model/ on the corner's models and netlist. ngspice exits 0
-# after a failed measure, so its log is searched for errors as well.
-proc spice {name names} {
+# Runs a deck of the project (path from its root) on the corner's models and
+# netlist. ngspice exits 0 after a failed measure, so its log is searched for
+# errors as well.
+proc spice {path names} {
     global root dir env
-    set lines [split [read_text [file join $root model $name.sp]] \n]
+    set name [file rootname [file tail $path]]
+    set lines [split [read_text [file join $root $path]] \n]
     set deck [lindex $lines 0]\n
     append deck ".include \"$env(SIGNOFF_HEADER)\"\n"
     append deck ".include \"$env(SIGNOFF_NETLIST)\"\n"
@@ -106,13 +108,13 @@ set names {sink_code0 sink_code63 sink_trim0 sink_trim31 sink_full_3v}
 foreach bit $bits {
     lappend names sink_code$bit
 }
-set sink [spice sink_fit $names]
+set sink [spice model/sink_fit.sp $names]
 
 # monitor, hold and comparator
-set monitor [spice monitor_fit {monitor_gain monitor_offset hold_pedestal comparator_offset comparator_step trip_error_mv}]
+set monitor [spice model/monitor_fit.sp {monitor_gain monitor_offset hold_pedestal comparator_offset comparator_step trip_error_mv}]
 
 # bridge switches and short
-set bridge [spice bridge_fit {r_short r_switch bridge_current_ua}]
+set bridge [spice model/bridge_fit.sp {r_short r_switch bridge_current_ua}]
 
 # fitted parameters
 dict set fitted vdd $env(SIGNOFF_VDD)
@@ -147,10 +149,10 @@ set params [file join $dir model.params]
 write_text $params $text
 puts -nonewline $text
 
-# the transistors' own staircase, a run of its own
-spice staircase {}
-if {![file exists [file join $dir staircase.txt]]} {
-    fail "the staircase run wrote no staircase.txt"
+# the transistors' own staircase, a run of the DNL bench's deck
+spice bench/dnl.sp {}
+if {![file exists [file join $dir dnl_codes.txt]]} {
+    fail "the staircase run wrote no dnl_codes.txt"
 }
 
 # model in Icarus
@@ -166,7 +168,7 @@ icarus model_staircase staircase.vvp "+model_params=$params +out=model_staircase
 
 # agreement over every code
 if {[catch {exec tclsh [file join $root model agreement.tcl] \
-        [file join $dir staircase.txt] [file join $dir model_staircase.txt] 2>@1} agreement]} {
+        [file join $dir dnl_codes.txt] [file join $dir model_staircase.txt] 2>@1} agreement]} {
     fail "agreement: $agreement"
 }
 puts $agreement
