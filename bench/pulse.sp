@@ -58,10 +58,16 @@ Vclk clk_src 0 pulse(0 {vdd} {20n * scale} 2n 2n {50n * scale - 2n} {100n * scal
 Rclk clk_src clk_pad 50
 
 * SoC controls: reset released after 5 cycles, FIRE after 20 and, 50 cycles
-* after the first short has ended, again (118 us scaled). A reset pulse at
+* after the first short has ended, again (68 us scaled). A reset pulse at
 * t_reset and a third FIRE at t_refire (after the second FIRE) serve the
 * variations; by default both come after the run.
-.param t_fire1={20 * tclk} t_fire2={t_fire1 + (twake + 960) * tclk}
+* The first pulse only sets up the state that the second one meets (the
+* comparator latch left high by a trip, C_S recharged, the electrode shorted),
+* so its cathodic phase is tcath1 = 100 cycles; the judged second pulse runs
+* TCATH = 350. That saves 500 of the 2,320 clock periods that two full pulses
+* took.
+.param tcath1=100 tcath2=350
+.param t_fire1={20 * tclk} t_fire2={t_fire1 + (twake + 2 * tcath1 + 260) * tclk}
 .param t_stop={t_fire2 + (twake + 940) * tclk}
 .csparam t_stop={t_stop}
 .param t_reset=1 t_refire=1
@@ -73,31 +79,42 @@ Vfire fire_src 0 pwl(0 0 {t_fire1} 0 {t_fire1 + 2n} {vdd} {t_fire1 + 10 * tclk} 
 + {t_refire} 0 {t_refire+2n} {vdd} {t_refire + 10 * tclk} {vdd} {t_refire + 10 * tclk + 2n} 0)
 Rfire fire_src fire_pad 100
 
-* settings: CODE from the parameter code (63 by default), TCATH 350, TWAKE
-* 200 cycles scaled and 20 in real time
+* settings: CODE from the parameter code (63 by default), TWAKE 200 cycles
+* scaled and 20 in real time, TCATH tcath1 for the first FIRE and tcath2 from
+* 20 cycles after it (the sequencer latches TCATH at FIRE)
 .param code=63
-Vhi hi 0 {vdd}
-Vlo lo 0 0
-Vcode5 c5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-Vcode4 c4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-Vcode3 c3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-Vcode2 c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vcode1 c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vcode0 c0 0 {vdd * (code - 2 * floor(code / 2))}
-Vwake7 w7 0 {vdd * (floor(twake / 128) - 2 * floor(twake / 256))}
-Vwake6 w6 0 {vdd * (floor(twake / 64) - 2 * floor(twake / 128))}
-Vwake5 w5 0 {vdd * (floor(twake / 32) - 2 * floor(twake / 64))}
-Vwake4 w4 0 {vdd * (floor(twake / 16) - 2 * floor(twake / 32))}
-Vwake3 w3 0 {vdd * (floor(twake / 8) - 2 * floor(twake / 16))}
-Vwake2 w2 0 {vdd * (floor(twake / 4) - 2 * floor(twake / 8))}
-Vwake1 w1 0 {vdd * (floor(twake / 2) - 2 * floor(twake / 4))}
-Vwake0 w0 0 {vdd * (twake - 2 * floor(twake / 2))}
+* bit k of n as a logic level
+.func tbit(n, k) {vdd * (floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1)))}
+.param t_tcath={t_fire1 + 20 * tclk}
+Vtcath8 t8 0 pwl(0 {tbit(tcath1, 8)} {t_tcath} {tbit(tcath1, 8)} {t_tcath + 2n} {tbit(tcath2, 8)})
+Vtcath7 t7 0 pwl(0 {tbit(tcath1, 7)} {t_tcath} {tbit(tcath1, 7)} {t_tcath + 2n} {tbit(tcath2, 7)})
+Vtcath6 t6 0 pwl(0 {tbit(tcath1, 6)} {t_tcath} {tbit(tcath1, 6)} {t_tcath + 2n} {tbit(tcath2, 6)})
+Vtcath5 t5 0 pwl(0 {tbit(tcath1, 5)} {t_tcath} {tbit(tcath1, 5)} {t_tcath + 2n} {tbit(tcath2, 5)})
+Vtcath4 t4 0 pwl(0 {tbit(tcath1, 4)} {t_tcath} {tbit(tcath1, 4)} {t_tcath + 2n} {tbit(tcath2, 4)})
+Vtcath3 t3 0 pwl(0 {tbit(tcath1, 3)} {t_tcath} {tbit(tcath1, 3)} {t_tcath + 2n} {tbit(tcath2, 3)})
+Vtcath2 t2 0 pwl(0 {tbit(tcath1, 2)} {t_tcath} {tbit(tcath1, 2)} {t_tcath + 2n} {tbit(tcath2, 2)})
+Vtcath1 t1 0 pwl(0 {tbit(tcath1, 1)} {t_tcath} {tbit(tcath1, 1)} {t_tcath + 2n} {tbit(tcath2, 1)})
+Vtcath0 t0 0 pwl(0 {tbit(tcath1, 0)} {t_tcath} {tbit(tcath1, 0)} {t_tcath + 2n} {tbit(tcath2, 0)})
+Vcode5 c5 0 {tbit(code, 5)}
+Vcode4 c4 0 {tbit(code, 4)}
+Vcode3 c3 0 {tbit(code, 3)}
+Vcode2 c2 0 {tbit(code, 2)}
+Vcode1 c1 0 {tbit(code, 1)}
+Vcode0 c0 0 {tbit(code, 0)}
+Vwake7 w7 0 {tbit(twake, 7)}
+Vwake6 w6 0 {tbit(twake, 6)}
+Vwake5 w5 0 {tbit(twake, 5)}
+Vwake4 w4 0 {tbit(twake, 4)}
+Vwake3 w3 0 {tbit(twake, 3)}
+Vwake2 w2 0 {tbit(twake, 2)}
+Vwake1 w1 0 {tbit(twake, 1)}
+Vwake0 w0 0 {tbit(twake, 0)}
 
 * sequencer in Icarus
 aclk_in [clk_pad rst_pad fire_pad] [d_clk d_rst_n d_fire] logic_in
 acmp_in [cmp] [d_cmp] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-aset_in [c5 c4 c3 c2 c1 c0 hi lo hi lo hi hi hi hi lo w7 w6 w5 w4 w3 w2 w1 w0]
+aset_in [c5 c4 c3 c2 c1 c0 t8 t7 t6 t5 t4 t3 t2 t1 t0 w7 w6 w5 w4 w3 w2 w1 w0]
 + [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic_in
 aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
