@@ -83,6 +83,9 @@ Rfire fire_src fire_pad 100
 * scaled and 20 in real time, TCATH tcath1 for the first FIRE and tcath2 from
 * 20 cycles after it (the sequencer latches TCATH at FIRE)
 .param code=63
+* logic levels; the rig (macro.inc) sets TRIM from them too
+Vhi hi 0 {vdd}
+Vlo lo 0 0
 * bit k of n as a logic level
 .func tbit(n, k) {vdd * (floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1)))}
 .param t_tcath={t_fire1 + 20 * tclk}
