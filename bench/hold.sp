@@ -12,7 +12,7 @@ Raivel hold: the held value over the real-time hold with the comparator strobed
 * Newton tolerance on those currents, so the figure needs reltol 1e-6: at the
 * fast corner, with the TAIL precharge in, it read +1.20 mV at reltol 1e-4,
 * +0.49 mV at 1e-5 (chgtol 1e-16) and +0.02 mV at 1e-6 (scratch runs of the
-* same circuit and sequence, 2026-12-21). A run takes about 11 minutes.
+* same circuit and sequence, 2026-12-21). A run takes about 13 minutes.
 .option reltol=1e-6 chgtol=1e-17 abstol=1e-14
 
 * supplies and reference
