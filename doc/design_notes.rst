@@ -257,8 +257,11 @@ Kickback as an offset
    cut the strobe to 9 ns. The comparator now ends its own evaluation: ARM
    falls as soon as SET or RESET rises and stays low until CLK falls, so the
    latch is back in precharge a few ns after each decision. The systematic
-   error is -1.2 mV at tt and slow and -1.8 mV at fast (it was -2.9 to
-   -4.0 mV), including up to 0.56 mV of strobe step.
+   error was -1.2 mV at tt and slow and -1.8 mV at fast (it was -2.9 to
+   -4.0 mV), including up to 0.56 mV of strobe step. With TAIL precharged
+   between strobes (note on the held value below) it is -0.11 to +0.45 mV
+   (scratch ``signoff sim`` run of ``offset`` at the three corners,
+   2026-12-21).
 
 Wrong decisions at default tolerance
    A 5 mV input at 1.25 V common mode resolved the wrong way with ngspice's
@@ -328,7 +331,13 @@ Whole-circuit run time
    buffers have their own supply so that their edges do not disturb the
    analog rail. That brought a run to 15 minutes at typical, and the tighter
    reltol of the note above took it back to about 30 minutes, three times
-   the 10 minutes that the plan allowed.
+   the 10 minutes that the plan allowed. The first pulse, which only sets
+   up the state that the judged second one meets, now runs a cathodic
+   phase of 100 cycles instead of 350, which takes 50 us (500 clock
+   periods) out of the run. With the comparator as it then was, the judged
+   pulse's residual at typical stayed within 0.003 mV (12.569 mV in a
+   scratch run on 2026-12-21, against 12.566 mV in the CI run of commit
+   23b7b6d).
 
 Sample window too short at the slow corner
    At the slow corner the first pulse stopped its anodic phase after
@@ -474,26 +483,42 @@ The deciding CMP edge in real time
    see the pulses.
 
 Held value in the real-time hold
-   VHOLD tracks VOUT through about 3% of coupling while it holds: it drops
-   15.5 mV for the 483 mV step of VOUT when the monitor resets after the
-   sample at typical (16.9 mV for 551 mV at fast), and comes back as
-   VOUT rises in the anodic phase, so at the trip, where VOUT is back near
-   the sampled value, the coupling has cancelled. What is left is a rise of
-   2.5 mV at typical and 2.3 mV at fast from the sample to the strobe before
-   the trip (``runs/realtime.md``, commit 23b7b6d), against the 1 mV of
-   finding R15. The sample switch alone moves it 0.068 mV over 450 us at
-   fast (``monitor`` bench, CI run of commit 23b7b6d). The rest comes while
-   the comparator strobes about 390 times, and its kickback, which lands on
-   the floating hold node and not on the driven VOUT, is the likely cause.
-   No run with the strobes stopped was made to show it. The change moves
-   the trip by about 1.2 mV of storage droop, about 2.4 mV of residual in
-   real time. Three scratch runs at fast with a larger C_H
-   (``runs/r15_hold_attempts.md``) cut the change to 1.18 mV (4 pF), 1.22 mV
-   (4 pF with a sample switch twice as wide) and 0.81 mV (6 pF), about as
-   1/C_H, which fits the kickback. But the residual rose from 11.2 mV to
-   14.3 and 15.9 mV, so the held value's change is not what sets it, and
-   none was adopted. Fewer strobes (CMP_EN raised later in INTER) would cut
-   the change by a sixth at most.
+   The real-time pulse read a rise of 2.5 mV at typical and 2.3 mV at fast
+   in VHOLD from the sample to the strobe before the trip
+   (``runs/realtime.md``, commit 23b7b6d), against the 1 mV of finding R15.
+   A block bench of monitor, hold and comparator in real time
+   (``bench/hold.sp``, fast corner, scratch runs on 2026-12-21) traced two
+   causes.
+
+   The first was in the circuit. Between strobes the StrongARM's TAIL
+   floated: each evaluation left it near VSS, and the pair, off with its
+   drains precharged, charged it back up in weak inversion, to 0.94 V when
+   idle but only to about 0.87 V within a 1 us period, and less when VOUT
+   was far below VHOLD, since TAIL follows the higher input. The pair's
+   gate charge follows TAIL through about 2% of coupling, so VHOLD at quiet
+   instants moved with the comparator's state: -0.50 mV once the monitor
+   reset dropped VOUT, and -1.09 mV in all from the end of the sample to the
+   decision. Fix: a minimum PMOS (MPRET) precharges TAIL to VDD with XP and
+   XN, so between strobes, and while CMP_EN is low, the pair is off with
+   every terminal at a fixed voltage. The same bench then reads +0.02 mV.
+   The systematic trip error of the offset bench moved from -1.23 mV to
+   +0.45 mV at typical (``offset`` without mismatch, scratch run).
+
+   The second was the simulator. Every strobe drives a few hundred uA into
+   the pair's gate capacitance for about 2 ns, and the floating hold node
+   keeps its charge only to within the Newton tolerance on those currents.
+   With the precharge in, the block bench read +1.20 mV at reltol 1e-4,
+   +0.49 mV at 1e-5 (chgtol 1e-16) and +0.02 mV at 1e-6 (chgtol 1e-17,
+   abstol 1e-14). Without it: +0.87, -0.58 and -1.09 mV. The pulse deck
+   runs at reltol 2e-4 and abstol 0.1 nA (notes above) over about 450
+   strobes, so its ``hold_droop_mv`` carries an error of that order, and
+   the earlier attempts with a larger C_H (``runs/r15_hold_attempts.md``),
+   which cut it about as 1/C_H, fit that as well as a kick. Why the
+   residual rose with C_H in those runs was not traced. A real-time pulse
+   at reltol 1e-6 would take about ten times as long (the block bench took
+   10 to 11 minutes against 1), so the hold is judged in CI by ``hold``
+   (row ``hold_strobed``) at reltol 1e-6, and the real-time pulse's figure
+   is recorded as it reads.
 
 Trim span at the slow corner
    The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to

@@ -101,8 +101,9 @@ First review
    * - R10
      - Kickback lands unequally on VOUT and VHOLD, a systematic 3 to 6 mV.
      - minor
-     - Equal capacitance on both comparator inputs, and a self-timed reset
-       that returns the latch to precharge a few ns after each decision.
+     - Equal capacitance on both comparator inputs, a self-timed reset
+       that returns the latch to precharge a few ns after each decision,
+       and TAIL precharged to VDD between strobes.
      - ``offset`` prints ``systematic_mv`` (stretch row
        ``comparator_kickback``).
    * - R11
@@ -135,15 +136,20 @@ First review
    * - R15
      - Hold leakage feared at 20 to 45 mV over the real-time hold.
      - minor
-     - Sample switch holds with both devices reverse-biased.
-     - ``monitor`` block bench, row ``monitor_hold_droop`` (0.068 mV over
-       450 us at the fast corner, CI run of commit 23b7b6d). ``make
-       realtime`` prints ``hold_droop_mv`` in the real-time pulse: 2.3 mV at
-       fast and 2.5 mV at typical (``runs/realtime.md``), which misses 1 mV.
-       The comparator's kickback on the hold node is the likely cause (not
-       traced). Three runs with a larger C_H (``runs/r15_hold_attempts.md``)
-       met 1 mV at 6 pF but raised the residual from 11.2 to 15.9 mV, so
-       none was adopted. It stays in ``signoff/pending`` (design notes).
+     - Sample switch holds with both devices reverse-biased, and the
+       comparator's TAIL is precharged to VDD between strobes, so the pair
+       holds a fixed charge on VHOLD whatever VOUT does.
+     - ``monitor`` block bench, row ``monitor_hold_droop`` (the switch
+       alone, 450 us at the fast corner). ``hold`` block bench, row
+       ``hold_strobed`` at the fast corner: monitor, hold and comparator
+       through the real-time interphase and anodic phase with the
+       comparator strobed at 1 MHz, at reltol 1e-6: 0.02 mV (``runs/realtime.md``, commit 9e56993). ``make
+       realtime`` records that bench with the real-time pulse
+       (``runs/realtime.md``). The real-time pulse's own ``hold_droop_mv``
+       (3.54 mV at typical, 1.04 mV at fast, same record) misses 1 mV: at the tolerances that the pulse deck
+       needs to run through, its error on the floating node is of that
+       order (design notes, ``runs/r15_hold_attempts.md``), so its row
+       stays in ``signoff/pending``.
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
      - minor

@@ -125,42 +125,44 @@ strobe steps with the solver's settings.
 Longer sweeps, outside CI, with the commit and command of each case
 (sink array extracted, other cells schematic):
 
-- `runs/realtime.md` (`make realtime JOBS=2`, commit 23b7b6d): the whole
+- `runs/realtime.md` (`make realtime JOBS=3`, commit 9e56993): the whole
   circuit in real time (C_S 1 uF, C_DL 500 nF, 350 us phases, 1 MHz clock,
-  TWAKE 20) at typical and fast. The second pulse leaves 11.2 mV on C_DL at
-  both (charge ratio 1.023 and 1.020), the anodic phase ends 1.00 cycle
-  after the deciding CMP edge, and the held value moves by 2.5 and 2.3 mV
-  over the hold, which misses the 1 mV of finding R15 (pending, see the
-  design notes). The model's own real-time residual at the same corners
-  (CI run above) is 7.0 and 8.0 mV, 3 to 4 mV under the transistors. The
-  model leaves out the monitor's lag and the held value's movement, and how
-  much of the gap each accounts for was not traced. The
-  first run of this target (`runs/realtime_first.md`, commit 84d73d2)
-  measured the trip from the first CMP rise and read hundreds of cycles,
-  which the design notes explain.
+  TWAKE 20) at typical and fast, and the hold bench at fast. The second
+  pulse leaves 9.79 mV on C_DL at typical and 7.98 mV at fast (charge ratio
+  1.020 and 1.014), and the anodic phase ends 1.00 cycle after the deciding
+  CMP edge. The held value moves by 0.02 mV over the real-time hold in the
+  hold bench (reltol 1e-6), but by 3.54 and 1.04 mV in the real-time pulse,
+  whose tolerances leave an error of that order on the floating hold node
+  (pending, design notes). The model's own real-time residual at the same
+  corners (CI run above) is 7.0 and 8.0 mV. The model leaves out the
+  monitor's lag and the held value's movement. The first run of this
+  target (`runs/realtime_first.md`, commit 84d73d2) measured the trip from
+  the first CMP rise and read hundreds of cycles, which the design notes
+  explain.
 - `runs/r15_hold_attempts.md`: three real-time runs at fast with a larger
-  hold capacitor. 6 pF brings the held value's change to 0.81 mV but raises
-  the residual to 15.9 mV, so none was adopted (pending).
-- `runs/plots.md` (`make plots`): the trim curves behind the datasheet's
-  plot and its trim example. The trim spans -15.98% to +14.96% at slow, a
+  hold capacitor before the cause was traced (6 pF brought the held value's
+  change to 0.81 mV but raised the residual to 15.9 mV, and none was
+  adopted), then the traced cause and three runs of the real-time pulse at
+  a tighter abstol, which aborted.
+- `runs/plots.md` (`make plots`, commit 9e56993; "-dirty" there because
+  that clone's run records had just been rewritten by `make realtime`): the
+  trim curves behind the datasheet's plot and its trim example. The trim spans -15.98% to +14.96% at slow, a
   little short of the nominal span (stretch rows, design notes).
 - `runs/crossings_monitor.md`: the monitor's benches before and after its
   tail current was raised, at the sign-off corners and the crossings.
-- `runs/variations.md` (`make variations JOBS=2`): the pulse at typical
-  with another code, another electrode, both, FIRE inside a pulse and
-  reset in the anodic phase. Every case that finished ran to the end with
-  no abort. FIRE inside a pulse is ignored (12.6 mV, as without it); code
-  40 with a 1 kohm, 20 nF electrode leaves 30.8 mV (charge ratio 1.040,
-  0.62 nC on the smaller C_DL); reset at 200 us ends the anodic phase
-  early, as the sequencer is meant to (259 mV, ratio 0.47). Code 40 alone
-  and the other electrode alone hit the 60-minute time-out that the bench
-  then had; they were run again with 90 minutes
-  (`runs/variations_rerun.md`: code 40 leaves 10.5 mV, the other electrode
-  31.3 mV, charge ratio 1.026). In both records the cases with the 1 kohm
-  electrode read half the true cathodic current (350 and 222 uA): the
-  bench then divided the R_S voltage by a fixed 2 kohm. It now reads R_S
-  from its parameter; the residuals and charge ratios, which do not use
-  that current, stand, and those cases were not run again.
+- `runs/variations.md` (`make variations JOBS=5`, commit 9e56993): the
+  pulse at typical with another code, another electrode, both, FIRE inside
+  the second pulse and reset in its anodic phase. Every case ran to the end
+  with no abort. FIRE inside a pulse is ignored (11.2 mV, as without it).
+  Code 40 leaves 7.0 mV. The 1 kohm, 20 nF electrode leaves 27.8 mV at
+  code 63 and 17.5 mV at code 40 (charge ratio 1.022 to 1.023): the same
+  charge error on a C_DL 2.5 times smaller, above the 25 mV that the
+  specification sets for its own electrode. Reset at 150 us ends the
+  anodic phase early, as the sequencer is meant to (259 mV, ratio 0.47),
+  so the figures that rest on a trip are not measured there. The earlier
+  records of these cases (`runs/variations_rerun.md` and the commit named
+  in it) used the comparator before its TAIL precharge and a full-length
+  first pulse.
 - `runs/crossings.md` (`make crossings JOBS=3`): every block bench and the
   pulse at the crossings (slow and cold at VCS 5.5 V, fast and hot at
   1.62 V with VCS 4.5 V and 5.5 V, ss with low R and C, ff with high R and
@@ -182,7 +184,7 @@ Longer sweeps, outside CI, with the commit and command of each case
 | Sink array | `sink_array` | 63 cascoded g5v0d10v5 units in binary groups, a master of four units and 16 dummies. A bit switches its group's cascode gates. Drawn in Magic (`layout/sink_array.tcl`), and every bench simulates its extracted netlist |
 | H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches. SHORT is gated by CATH and ANOD, and either NMOS bridge gate holds the short off. Each shifter's default, fed from SINK, turns its switches off when VDD is lost |
 | Monitor | `monitor` | Folded-cascode capacitive-feedback amplifier with an LVT pair, gain 2 from VCSS through two 4 pF MiM capacitors in series, with reset, sample switch and C_H |
-| Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV |
+| Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV, and its TAIL is precharged to VDD with the pair's drains, so between strobes the pair holds a fixed charge on VHOLD |
 | Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short. TOUT flags an anodic phase ended by the timeout, EARLY_TRIP one ended before half of TCATH (a dead monitor or an open sense line) |
 
 The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
@@ -220,7 +222,7 @@ path.
     make layout-png   # doc/sink_array_layout.png, needs $PYTHON_EXE with the klayout module
     make variations   # the pulse at typical with other stimuli, recorded in runs/variations.md
     make crossings    # each block's benches at the crossings, recorded in runs/crossings.md
-    make realtime     # the whole circuit in real time at tt and fast, recorded in runs/realtime.md
+    make realtime     # the whole circuit in real time at tt and fast, and the hold bench, recorded in runs/realtime.md
     make plots        # the datasheet's plots in doc/ (after make realtime)
     make flow         # the sequencer through the OpenROAD flow, prints slack and violations
 

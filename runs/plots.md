@@ -1,10 +1,10 @@
 # plots
 
-Written by scripts/record_runs.tcl from sweeps/plots.cases on 2026-12-21, at commit e67b1bf. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say "on the schematic" for both).
+Written by scripts/record_runs.tcl from sweeps/plots.cases on 2026-12-21, at commit 9e56993-dirty. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say "on the schematic" for both).
 
 ## trim_tt
 
-    signoff sim sweeps/plots.toml trim_curve --out /work/main/build/runs/trim_tt -j 1 --corner tt
+    signoff sim sweeps/plots.toml trim_curve --out /work/sim6/build/runs/trim_tt -j 1 --corner tt
 
 | Figure | Value |
 |---|---|
@@ -19,7 +19,7 @@ Written by scripts/record_runs.tcl from sweeps/plots.cases on 2026-12-21, at com
 
 ## trim_slow
 
-    signoff sim sweeps/plots.toml trim_curve --out /work/main/build/runs/trim_slow -j 1 --corner slow
+    signoff sim sweeps/plots.toml trim_curve --out /work/sim6/build/runs/trim_slow -j 1 --corner slow
 
 | Figure | Value |
 |---|---|
@@ -34,7 +34,7 @@ Written by scripts/record_runs.tcl from sweeps/plots.cases on 2026-12-21, at com
 
 ## trim_fast
 
-    signoff sim sweeps/plots.toml trim_curve --out /work/main/build/runs/trim_fast -j 1 --corner fast
+    signoff sim sweeps/plots.toml trim_curve --out /work/sim6/build/runs/trim_fast -j 1 --corner fast
 
 | Figure | Value |
 |---|---|

@@ -20,3 +20,29 @@ landing on the hold node. The residual rises with C_H, though, by 3.2 and
 4.8 mV, so the held value's change is not what sets the residual. None of
 the changes was adopted: each costs residual, and the scaled pulse, whose
 sample window is ten times shorter, was not run with them.
+
+## Later: the cause, and the real-time pulse's own limit
+
+A block bench of monitor, hold and comparator in real time
+(`bench/hold.sp`, fast corner) then traced the change to the comparator's
+floating TAIL and to the simulator's tolerance (design notes, "Held value in
+the real-time hold"). The comparator now precharges TAIL to VDD between
+strobes. With that change, `runs/realtime.md` (commit 9e56993) reads a held
+value change of 3.54 mV at typical and 1.04 mV at fast in the real-time
+pulse, with residuals of 9.79 and 7.98 mV, and 0.02 mV in the block bench at
+fast.
+
+Three scratch copies of the real-time pulse's run folders of a make
+realtime run at commit 6581318 (the same deck and cells), with only the
+deck's `.option` line changed, tried to bring the real-time pulse to a
+tolerance that resolves the floating node. All three aborted, as the design
+note on the step collapse in the interphase had found for the scaled pulse:
+
+| Change | Corner | Result |
+|---|---|---|
+| abstol 1e-12 (reltol 2e-4) | tt, fast | "Timestep too small" at 145.2 us (tt) and 144.7 us (fast), at the branch of the ref's 0 V loop probe |
+| abstol 1e-11 (reltol 2e-4) | tt | "Timestep too small" at 208.2 us, the same branch |
+
+So the real-time pulse runs at abstol 0.1 nA and reltol 2e-4, where its
+`hold_droop_mv` carries an error of the order of the figure itself, and the
+hold is judged by the block bench at reltol 1e-6.
