@@ -134,7 +134,7 @@ Trim procedure
 
 Full scale depends on the res_high_po sheet resistance, so before trim it
 lies from -11.7% (slow) to +16.0% (fast) of 700 uA at the sign-off corners
-(CI run of commit 23b7b6d),
+(CI run of commit 5cbf765),
 and from -13.0% to +17.8% at the crossings of fast transistors with high
 resistors and slow transistors with low ones (``runs/crossings.md``). One trim code
 moves it by 1% of its value at TRIM = 16. Trim once in production test, at
@@ -172,7 +172,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run, the CI run of ``make test`` on a
-clean clone of commit 23b7b6d (``signoff run signoff/raivel.toml``), over
+clean clone of commit 5cbf765 (``signoff run signoff/raivel.toml``), over
 the corners typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C)
 and fast (ff, 1.98 V, 70 C, low R and C), unless the row names another run.
 Mismatch rows use 30 fixed seeds at each corner. The worst value over the
@@ -200,14 +200,14 @@ Power-down current, both rails           VDD 1.98 V, VCS 5.5 V    500 nA       2
 Active current, both rails               stimulus excluded        160 uA       111.8 uA              tt               extracted array
 Cathodic current, whole circuit          code 63, TRIM = 16       665 to       699.3 uA              tt               extracted array
                                                                   735 uA
-Residual on C_DL, scaled pulse           VCS 4.5 V, code 63       25 mV        15.9 mV               fast (12.6 tt,   extracted array
-                                                                                                     10.0 slow)
-Residual on C_DL, scaled pulse plus      goal                     25 mV        19.8 mV                                extracted array
+Residual on C_DL, scaled pulse           VCS 4.5 V, code 63       25 mV        11.2 mV               tt (9.6 fast,    extracted array
+                                                                                                     8.7 slow)
+Residual on C_DL, scaled pulse plus      goal                     25 mV        15.7 mV                                extracted array
 worst monitor and comparator offset
 Residual on C_DL, real-time pulse        C_S 1 uF, C_DL 500 nF,                9.8 mV                tt (8.0 fast)    extracted array,
                                          1 MHz                                                                        ``runs/realtime.md``
-Anodic over cathodic charge              scaled pulse             0.95 to 1.05 1.029                 fast             extracted array
-Monitor and comparator offset            30 samples, 3 sigma      12 mV        6.30 mV               slow             schematic
+Anodic over cathodic charge              scaled pulse             0.95 to 1.05 1.023                 tt               extracted array
+Monitor and comparator offset            30 samples, 3 sigma      12 mV        6.52 mV               slow             schematic
 Decision to bridge off                   scaled and real time     1.5 cycles   1.00 cycle            fast             extracted array
 Held-value change over the real-time     sample to decision,      1 mV         0.02 mV               fast             schematic, hold
 hold                                     strobed at 1 MHz                                                             bench

@@ -484,8 +484,9 @@ The deciding CMP edge in real time
 
 Held value in the real-time hold
    The real-time pulse read a rise of 2.5 mV at typical and 2.3 mV at fast
-   in VHOLD from the sample to the strobe before the trip
-   (``runs/realtime.md``, commit 23b7b6d), against the 1 mV of finding R15.
+   in VHOLD from the sample to the strobe before the trip (the record of
+   commit 23b7b6d, since replaced in ``runs/realtime.md``), against the
+   1 mV of finding R15.
    A block bench of monitor, hold and comparator in real time
    (``bench/hold.sp``, fast corner, scratch runs on 2026-12-21) traced two
    causes.
@@ -513,12 +514,18 @@ Held value in the real-time hold
    runs at reltol 2e-4 and abstol 0.1 nA (notes above) over about 450
    strobes, so its ``hold_droop_mv`` carries an error of that order, and
    the earlier attempts with a larger C_H (``runs/r15_hold_attempts.md``),
-   which cut it about as 1/C_H, fit that as well as a kick. Why the
-   residual rose with C_H in those runs was not traced. A real-time pulse
-   at reltol 1e-6 would take about ten times as long (the block bench took
-   10 to 11 minutes against 1), so the hold is judged in CI by ``hold``
-   (row ``hold_strobed``) at reltol 1e-6, and the real-time pulse's figure
-   is recorded as it reads.
+   which cut it about as 1/C_H, fit that as well as a kick. With the
+   precharge in, the real-time pulse reads 3.54 mV at typical and 1.04 mV
+   at fast (``runs/realtime.md``, commit 9e56993), and the scaled pulse in
+   CI 3.94, 1.09 and 2.37 mV at typical, fast and slow (commit 5cbf765;
+   5.23, 7.18 and 3.51 mV before it, commit 23b7b6d), against the
+   0.02 mV that the hold bench reads for the same circuit at reltol 1e-6.
+   The residuals of both pulses carry an error of that order. Why the
+   residual rose with C_H in the earlier runs was not traced. The pulse
+   deck aborts at an abstol under 0.1 nA (``runs/r15_hold_attempts.md``),
+   and reltol 1e-6 took the block bench ten times as long as 1e-4, so
+   the hold is judged in CI by ``hold`` (row ``hold_strobed``) at reltol
+   1e-6, and the real-time pulse's figure is recorded as it reads.
 
 Trim span at the slow corner
    The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to

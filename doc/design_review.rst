@@ -140,15 +140,16 @@ First review
        comparator's TAIL is precharged to VDD between strobes, so the pair
        holds a fixed charge on VHOLD whatever VOUT does.
      - ``monitor`` block bench, row ``monitor_hold_droop`` (the switch
-       alone, 450 us at the fast corner). ``hold`` block bench, row
+       alone over 450 us, 0.115 mV at worst, slow). ``hold`` block bench, row
        ``hold_strobed`` at the fast corner: monitor, hold and comparator
        through the real-time interphase and anodic phase with the
-       comparator strobed at 1 MHz, at reltol 1e-6: 0.02 mV (``runs/realtime.md``, commit 9e56993). ``make
+       comparator strobed at 1 MHz, at reltol 1e-6: 0.02 mV (CI run of commit
+       5cbf765, and ``runs/realtime.md``, commit 9e56993). ``make
        realtime`` records that bench with the real-time pulse
        (``runs/realtime.md``). The real-time pulse's own ``hold_droop_mv``
-       (3.54 mV at typical, 1.04 mV at fast, same record) misses 1 mV: at the tolerances that the pulse deck
-       needs to run through, its error on the floating node is of that
-       order (design notes, ``runs/r15_hold_attempts.md``), so its row
+       (3.54 mV at typical, 1.04 mV at fast, same record) misses 1 mV: at
+       the tolerances that the pulse deck needs to run through, its error
+       on the floating node is of that order (design notes, ``runs/r15_hold_attempts.md``), so its row
        stays in ``signoff/pending``.
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
@@ -160,9 +161,11 @@ First review
      - The CPU budget left out the fault stage.
      - minor
      - Faults aimed at short benches or rows at typical alone.
-     - The planted faults rerun ``active_current`` at typical and the sink
-       array's LVS. The CI wall time of the clean run and of the fault stage
-       is recorded in the README.
+     - The planted faults rerun ``active_current`` at typical,
+       ``model_agreement`` at three corners, ``sequencer_bench`` and the
+       sink array's LVS. The CI wall time of the clean run and of the fault
+       stage is recorded in the README (127 s for the fault stage in the CI
+       run of commit 5cbf765).
 
 Second review
 -------------
@@ -244,7 +247,9 @@ row of ``signoff/raivel.toml`` or a recorded run.
        inside a pulse, reset in the anodic phase) and ``make crossings``
        are recorded in ``runs/``, with no abort in any case that finished.
        Two variations first hit the bench's 60-minute time-out and were
-       run again with 90 minutes (``runs/variations_rerun.md``).
+       run again with 90 minutes (``runs/variations_rerun.md``); the latest
+       run of all five (``runs/variations.md``, commit 9e56993) ran every
+       case to the end.
    * - C2
      - The monitor has 0.16 V across its tail at the slow corner, a cascode in
        triode and loads that leave saturation near VOUT = 1.3 V.

@@ -11,6 +11,15 @@ proc read_text {path} {
     return $text
 }
 
+# For a test of a bench's measuring lines: a fresh build/tests/NAME as
+# ::tmpdir, and the text of bench/DECK ($::root is the project's root)
+proc deck_test {name deck} {
+    set ::tmpdir [file join $::root build tests $name]
+    file delete -force $::tmpdir
+    file mkdir $::tmpdir
+    return [read_text [file join $::root bench $deck]]
+}
+
 # Runs a deck and returns its "name = number" figures as a dict
 proc figures {deck} {
     set path [file join $::tmpdir [incr ::decks].sp]
@@ -27,6 +36,33 @@ proc figures {deck} {
         }
     }
     return $found
+}
+
+# A deck that must print none of the figures NAMES: ngspice failing counts too
+proc expect_no_figure {name deck names} {
+    if {[catch {figures $deck} result]} {
+        puts "ok   $name: ngspice failed"
+        return
+    }
+    set present 0
+    set found {}
+    foreach figure $names {
+        lappend found "$figure [shown $result $figure]"
+        if {[dict exists $result $figure]} {
+            set present 1
+        }
+    }
+    check "$name: no [join $names { or }] ([join $found {, }])" {!$present}
+}
+
+# A script that must fail, such as reading a deck with a line taken out
+proc expect_error {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        puts "ok   $name"
+    } else {
+        puts "FAIL $name: no error"
+        incr ::failures
+    }
 }
 
 proc check {name condition} {

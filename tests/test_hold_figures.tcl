@@ -5,10 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib.tcl]
 
-set tmpdir [file join $root build tests hold_figures]
-file delete -force $tmpdir
-file mkdir $tmpdir
-set hold [read_text [file join $root bench hold.sp]]
+set hold [deck_test hold_figures hold.sp]
 
 proc measuring_lines {text} {
     return [lines_between $text "meas tran vhold_sample " "print droop_mv "]
@@ -55,18 +52,10 @@ set result [figures [hold_deck "0 1.0 773.3u 1.0 773.31u 1.0008" 1.1]]
 check "step after the decision's strobe: droop_mv = [shown $result droop_mv], expected 0" {[near $result droop_mv 0 0.005]}
 
 # VOUT stops at 0.9 V and never reaches VHOLD: no figure
-if {[catch {figures [hold_deck "0 1.0" 0.9]} result]} {
-    puts "ok   VOUT never reaches VHOLD: ngspice failed"
-} else {
-    check "VOUT never reaches VHOLD: no droop_mv ([shown $result droop_mv])" {![dict exists $result droop_mv]}
-}
+expect_no_figure "VOUT never reaches VHOLD" [hold_deck "0 1.0" 0.9] droop_mv
 
-# a deck without its sample reading
-if {[catch {measuring_lines [string map {"meas tran vhold_sample" "* vhold_sample"} $hold]}]} {
-    puts "ok   deck without the vhold_sample line is refused"
-} else {
-    puts "FAIL deck without the vhold_sample line: no error"
-    incr failures
+expect_error "deck without the vhold_sample line is refused" {
+    measuring_lines [string map {"meas tran vhold_sample" "* vhold_sample"} $hold]
 }
 
 if {$failures} {

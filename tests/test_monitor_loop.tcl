@@ -20,15 +20,6 @@ proc pick {text} {
     return $body
 }
 
-proc expect_error {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name: no error"
-        incr ::failures
-    }
-}
-
 set tmpdir [file join $root build tests monitor_loop]
 file mkdir $tmpdir
 set bench [read_text [file join $root bench monitor_loop.sp]]

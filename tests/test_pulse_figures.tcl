@@ -4,10 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib.tcl]
 
-set tmpdir [file join $root build tests pulse_figures]
-file delete -force $tmpdir
-file mkdir $tmpdir
-set pulse [read_text [file join $root bench pulse.sp]]
+set pulse [deck_test pulse_figures pulse.sp]
 
 # the figures and the lines they stand on: electrode current, threshold,
 # phase edges, cathodic current
@@ -91,27 +88,15 @@ check "glitch at 15.5, decision at 16.8: hold_droop_mv = [shown $result hold_dro
     {[near $result hold_droop_mv 7.986 0.05]}
 
 # CMP rises only in pulse 1 and before pulse 2's anodic phase: no figure
-if {[catch {figures [pulse_deck [cmp_pulses 13.0 14.5] [hold_wave 12 16.97 17.0] 17.3]} result]} {
-    puts "ok   no CMP rise after the anodic start: ngspice failed"
-} else {
-    check "no CMP rise after the anodic start: no trip_to_off_cycles ([shown $result trip_to_off_cycles]) or hold_droop_mv ([shown $result hold_droop_mv])" \
-        {![dict exists $result trip_to_off_cycles] && ![dict exists $result hold_droop_mv]}
-}
+expect_no_figure "no CMP rise after the anodic start" \
+    [pulse_deck [cmp_pulses 13.0 14.5] [hold_wave 12 16.97 17.0] 17.3] {trip_to_off_cycles hold_droop_mv}
 
 # the bridge never opens after the decision: no trip_to_off_cycles
-if {[catch {figures [pulse_deck [cmp_pulses 17.0] [hold_wave 12 16.97 17.0] 30]} result]} {
-    puts "ok   current never falls after the decision: ngspice failed"
-} else {
-    check "current never falls after the decision: no trip_to_off_cycles ([shown $result trip_to_off_cycles])" \
-        {![dict exists $result trip_to_off_cycles]}
-}
+expect_no_figure "current never falls after the decision" \
+    [pulse_deck [cmp_pulses 17.0] [hold_wave 12 16.97 17.0] 30] trip_to_off_cycles
 
-# a deck without the measuring lines
-if {[catch {measuring_lines [string map {"meas tran vhold_end" "* vhold_end"} $pulse]}]} {
-    puts "ok   deck without the vhold_end line is refused"
-} else {
-    puts "FAIL deck without the vhold_end line: no error"
-    incr failures
+expect_error "deck without the vhold_end line is refused" {
+    measuring_lines [string map {"meas tran vhold_end" "* vhold_end"} $pulse]
 }
 
 if {$failures} {

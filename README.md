@@ -34,7 +34,7 @@ pulse.
 ## Results
 
 All figures below come from one run, the CI run of `make test` on a clean
-clone of commit 23b7b6d on 2026-12-21 (`.ci/run`, empty HOME, exit 0,
+clone of commit 5cbf765 on 2026-12-21 (`.ci/run`, empty HOME, exit 0,
 `SIGNOFF PASS`), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Mismatch rows run
 30 fixed seeds at each corner. The sink array is simulated from its
@@ -56,10 +56,10 @@ column says which. The worst value is given with where it occurred.
 | Power-down current, both rails | `pd` | 500 nA | 201 nA | fast | sink array extracted | met |
 | Active current, both rails | `active` | 160 uA | 111.8 uA | tt | sink array extracted | met |
 | Whole-circuit cathodic current | `pulse` | 665 to 735 uA | 699.3 uA | tt | sink array extracted | met |
-| Whole-circuit residual on C_DL | `pulse` | 25 mV | 15.9 mV | fast (12.6 tt, 10.0 slow) | sink array extracted | met |
-| Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 1.029 | fast (1.023 slow) | sink array extracted | met |
-| Monitor and comparator offset as residual | `offset` | 25 mV | 3.92 mV | slow, sample 1 (90 samples) | schematic | met |
-| Goal: residual_pulse + residual_offset | | 25 mV | 19.8 mV | | | met |
+| Whole-circuit residual on C_DL | `pulse` | 25 mV | 11.2 mV | tt (9.55 fast, 8.71 slow) | sink array extracted | met |
+| Anodic over cathodic charge | `pulse` | 0.95 to 1.05 | 1.023 | tt (1.017 fast, 1.020 slow) | sink array extracted | met |
+| Monitor and comparator offset as residual | `offset` | 25 mV | 4.48 mV | slow, sample 6 (90 samples) | schematic | met |
+| Goal: residual_pulse + residual_offset | | 25 mV | 15.7 mV | | | met |
 | V-to-I loop phase margin | `ref_loop` | 50 deg | 70.0 deg | fast | schematic | met |
 | Monitor loop phase margin | `monitor_loop` | 50 deg | 61.7 deg | slow | schematic | met |
 | Model against the transistors, every code at a 2 V sink | `model` | 0.2 LSB | 0.034 LSB | tt, code 20 | model, fitted from ref, monitor, comparator and hbridge schematics and the extracted sink array | met |
@@ -83,7 +83,7 @@ Rows of our own, from the design reviews and the block benches:
 | MiM stress, powered down and VDD lost | `pd` | 5.0 V | 2.56 V | fast | sink array extracted | met |
 | MiM stress during the pulse | `pulse` | 5.0 V | 2.00 V | fast | sink array extracted | met |
 | VCS current at the phase edges | `pulse` | 5 mA | 2.74 mA | tt | sink array extracted | met |
-| Decision to bridge off | `pulse` | 1.5 cycles | 0.997 cycles | fast | sink array extracted | met |
+| Decision to bridge off | `pulse` | 1.5 cycles | 0.994 cycles | fast | sink array extracted | met |
 | Bridge switch on-resistance | `hbridge` | 100 ohm | 52.7 ohm | slow | schematic | met |
 | Lowest SINK voltage, cathodic end | `hbridge` | at least 0.8 V | 2.37 V | slow | schematic | met |
 | Bridge gate-source voltage | `hbridge` | 5.5 V | 5.4995 V | fast | schematic | met |
@@ -98,13 +98,14 @@ Rows of our own, from the design reviews and the block benches:
 | Electrode charge over VDD ramps and collapses | `hbridge_rail` | 0.0125 nC | 0.0002 nC | slow, VCS 5.5 V | schematic | met |
 | Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | schematic | met |
 | C_IN stress over rail ramps in every order | `monitor_rails` | 5.0 V | 2.59 V | fast, VDD 1.62 V, VCSS 5.5 V | schematic | met |
-| Hold droop over 450 us | `monitor` | 1 mV | 0.068 mV | fast | schematic | met |
+| Hold droop over 450 us, switch alone | `monitor` | 1 mV | 0.115 mV | slow | schematic | met |
+| Held value over the real-time hold, comparator strobed at 1 MHz, reltol 1e-6 | `hold` | 1 mV | 0.02 mV | fast | schematic | met |
 | Monitor tail headroom, largest droop | `monitor` | at least 0.3 V | 0.59 V | slow | schematic | met |
 | Monitor saturation margin, largest droop | `monitor` | at least 50 mV | 179 mV | tt | schematic | met |
 | Monitor gain error, largest droop | `monitor` | 5% | 0.31% | slow | schematic | met |
 | Monitor time constant | `monitor_loop` | 50 ns | 36.1 ns | fast | schematic | met |
-| Monitor and comparator offset, 3 sigma of 30 samples | `offset` | 12 mV | 6.30 mV | slow | schematic | met |
-| Comparator kickback (stretch) | `offset` | reported | -1.79 to -1.23 mV | fast to tt | schematic | reported |
+| Monitor and comparator offset, 3 sigma of 30 samples | `offset` | 12 mV | 6.52 mV | slow | schematic | met |
+| Comparator kickback (stretch) | `offset` | reported | -0.11 to +0.45 mV | slow to tt and fast | schematic | reported |
 | Monitor and comparator power-down | `monitor` | 70 nA | 5.2 nA | fast | schematic | met |
 
 The sink array alone has its own configuration, `signoff/sink_array.toml`:
@@ -118,7 +119,8 @@ and the C_DL voltage left after the idle gap with the short held
 typical (2026-12-21, not kept) read 4.2 mV of residual (charge ratio 1.009), with the schematic sink array and
 its wire estimates, C_S as a charge-defined capacitor, the default abstol
 and no wire estimates on the comparator's stack nodes. What moved the
-figure to 12.6 mV (the judged anodic phase 0.6 us longer) is not pinned
+figure to 12.6 mV (the judged anodic phase 0.6 us longer, CI run of commit
+23b7b6d; 11.2 mV since the comparator's TAIL precharge) is not pinned
 down. The design note on device bypass shows that it moves by a few
 strobe steps with the solver's settings.
 
@@ -254,22 +256,26 @@ means that every failing item is listed in `signoff/pending` with its reason.
 `make test`: the sequencer bench and its count reader, the Tcl tests of our
 own measurement code, then `signoff run` on every configuration in `signoff/`.
 
-On a clean clone of commit 23b7b6d with an empty HOME on 8 cores,
-`.ci/run` took 4,346 s (72 minutes, 2026-12-21) and exited 0, with both
-configurations at `SIGNOFF PASS`. Two real-time pulse runs (`make
-realtime`) shared the machine for its first hour. Of that time:
+On a clean clone of commit 5cbf765 with an empty HOME on 8 cores,
+`.ci/run` took 1,655 s (27.6 minutes, 2026-12-21) and exited 0, with both
+configurations at `SIGNOFF PASS`, and nothing else ran on the machine. Of
+that time:
 
 | Stage | Wall time |
 |---|---|
 | build and own tests | under 1 minute |
-| `signoff run signoff/raivel.toml`, clean run (spec check) | 4,071 s |
-| its fault stage (three planted faults: `bias_copy_count` reran `active_current`, `cascode_bias_single` reran `model_agreement` at three corners, `decision_before_bridge` reran `sequencer_bench`, all caught) | 242 s |
-| `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 25 s |
+| `signoff run signoff/raivel.toml`, clean run (spec check) | 1,504 s |
+| its fault stage (three planted faults: `bias_copy_count` reran `active_current`, `cascode_bias_single` reran `model_agreement` at three corners, `decision_before_bridge` reran `sequencer_bench`, all caught) | 127 s |
+| `signoff run signoff/sink_array.toml` (DRC, LVS, extraction, its layout fault) | 17 s |
 
-The three whole-circuit pulse runs start about 11 minutes into the spec
-check, after the mismatch benches, and then took 47 to 58 minutes side by
-side. CI aims at 30 minutes, and a pulse run at 15. Neither is met, and
-three recorded attempts at a faster pulse run (`runs/pulse_run_time.md`)
-were faster but wrong, so `pulse_run_time` stays in `signoff/pending` as
-out of reach with the deck's solver settings.
+The three whole-circuit pulse runs start about 4 minutes into the spec
+check and take 16 to 18 minutes side by side, and the hold bench 15
+minutes beside them. The first of the two pulses now runs a 100-cycle
+cathodic phase (design notes, "Whole-circuit run time"). In the CI run of
+commit 23b7b6d, with full-length first pulses and two real-time runs
+sharing the machine, the pulse runs took 47 to 58 minutes and CI 72. A
+pulse run alone still takes 17.0 minutes at typical, more than the 15
+that the plan allows it, and three recorded attempts at a faster solver
+setting (`runs/pulse_run_time.md`) were faster but wrong, so
+`pulse_run_time` stays in `signoff/pending`.
 

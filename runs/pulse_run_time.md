@@ -17,3 +17,11 @@ and "Device bypass moves the residual").
 None of the three is both faster and right, so the deck keeps the pulse
 clock, trtol 7 through xtrtol and no bypass. The CI run of commit 19baa59
 took about 65 minutes for a pulse run with five other pulse runs beside it.
+
+Later, the deck's first pulse, which only sets up the state that the judged
+second one meets, was cut to a 100-cycle cathodic phase (500 of 2,320 clock
+periods fewer). A `signoff sim signoff/raivel.toml pulse --corner tt` run of
+commit 5cbf765 alone on the machine then took 1,017 s (17.0 minutes,
+2026-12-21), with the judged residual at 11.17 mV as in CI, and the CI run of
+that commit took 16 to 18 minutes a pulse run with three side by side. That
+is still over 15 minutes.
