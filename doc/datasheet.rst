@@ -268,5 +268,5 @@ Limitations
   the supply range, with a 5% derate.
 * The real-number model leaves out wake-up, the monitor's lag, the hold
   droop, the charge drawn by the level shifters and the charger's turn-off
-  delay. Its real-time residual reads 3 to 4 mV under the transistor
-  level's.
+  delay. Its real-time residual reads 2.8 mV under the transistor
+  level's at typical and the same at fast (``runs/realtime.md``).

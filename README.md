@@ -136,8 +136,10 @@ Longer sweeps, outside CI, with the commit and command of each case
   hold bench (reltol 1e-6), but by 3.54 and 1.04 mV in the real-time pulse,
   whose tolerances leave an error of that order on the floating hold node
   (pending, design notes). The model's own real-time residual at the same
-  corners (CI run above) is 7.0 and 8.0 mV. The model leaves out the
-  monitor's lag and the held value's movement. The first run of this
+  corners (CI run above) is 7.0 and 8.0 mV: 2.8 mV under the transistors
+  at typical and the same at fast. The model leaves out the monitor's lag
+  and the held value's movement, and the transistor figures carry the
+  simulator's error on the hold node (a few millivolts). The first run of this
   target (`runs/realtime_first.md`, commit 84d73d2) measured the trip from
   the first CMP rise and read hundreds of cycles, which the design notes
   explain.
