@@ -66,8 +66,9 @@ let gain = (outend - outstart) / (sensestart - senseend)
 print gain
 
 * Pedestal and hold droop. The hold is timed from 101 us, because the
-* comparator's floating tail node takes about 50 us after the last strobe to
-* settle, and its input capacitance moves VHOLD by up to 1 mV meanwhile.
+* comparator's tail node, while it still floated between strobes, took about
+* 50 us after the last strobe to settle and moved VHOLD by up to 1 mV
+* meanwhile. TAIL is now precharged to VDD, and the window was kept.
 meas tran outsampled find v(vout) at=39.9u
 meas tran heldvalue find v(vhold) at=40.5u
 meas tran hold0 find v(vhold) at=101u

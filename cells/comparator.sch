@@ -337,8 +337,10 @@ C {lab_pin.sym} -1360 1450 0 1 {name=l205 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 620 80 0 0 {name=MPRET L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 80 0 0 {name=l206 lab=STROBE}
 C {lab_pin.sym} 640 80 0 1 {name=l207 lab=VDD}
-T {TAIL precharge, minimum: between strobes the pair is off with} 670 60 0 0 0.2 0.2 {}
+T {TAIL precharge: between strobes the pair is off with} 670 60 0 0 0.2 0.2 {}
 T {every terminal at a fixed voltage, so the charge that it holds} 670 80 0 0 0.2 0.2 {}
-T {on VHOLD does not follow VOUT (design note on the hold)} 670 100 0 0 0.2 0.2 {}
+T {on VHOLD does not follow VOUT (design note on the hold). Minimum} 670 100 0 0 0.2 0.2 {}
+T {width lifts TAIL to VDD within about 1 ns of the strobe's end} 670 120 0 0 0.2 0.2 {}
+T {(a scratch hold-bench run, fast); more would only load TAIL} 670 140 0 0 0.2 0.2 {}
 N 640 50 640 -420 {lab=VDD}
 N 640 110 140 110 {lab=TAIL}

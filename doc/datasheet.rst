@@ -241,8 +241,8 @@ current, and the C_DL voltage around the end of the second anodic phase
 its schematic and the sink array from its extracted layout). The first
 pulse runs 100 us phases and only sets up the state that the second, with
 350 us phases, meets. The second pulse starts with 2.4 mV left from the
-first after the idle gap and ends 9.8 mV higher, which is its residual. The 100 us short clears only part
-of it. At 200 Hz the short stays closed for at least 4 ms against an
+first after the idle gap and ends 9.8 mV higher, which is its residual.
+The 100 us short clears only part of it. At 200 Hz the short stays closed for at least 4 ms against an
 R_S C_DL of 1 ms, which leaves about 2% of a residual for the next pulse.
 
 Limitations
@@ -254,8 +254,9 @@ Limitations
 * The whole-circuit pulse simulations resolve the held value only to a few
   millivolts: in the real-time pulse it moves by 3.5 mV at typical and
   1.0 mV at fast (``runs/realtime.md``), where the hold bench, at reltol
-  1e-6 against the pulse's 2e-4, reads 0.02 mV. The pulse residuals above carry an
-  error of that order, a few millivolts against the 25 mV limit.
+  1e-6 against the pulse's 2e-4, reads 0.02 mV (CI run of commit
+  5cbf765). The pulse residuals above carry an error of that order, a few
+  millivolts against the 25 mV limit.
 * CMP shows pulses of about 3 ns at some strobes whose decision is low. The
   sequencer reads CMP on the falling edge and ignores them, so CMP must not
   be used without the clock.

@@ -260,8 +260,7 @@ Kickback as an offset
    error was -1.2 mV at tt and slow and -1.8 mV at fast (it was -2.9 to
    -4.0 mV), including up to 0.56 mV of strobe step. With TAIL precharged
    between strobes (note on the held value below) it is -0.11 to +0.45 mV
-   (scratch ``signoff sim`` run of ``offset`` at the three corners,
-   2026-12-21).
+   (CI run of commit 5cbf765).
 
 Wrong decisions at default tolerance
    A 5 mV input at 1.25 V common mode resolved the wrong way with ngspice's
@@ -301,7 +300,9 @@ Hold droop read while the comparator settled
    the monitor bench's kickback strobes, while the comparator's floating tail
    node settled, and the bench read that as hold droop. Its hold window now
    starts 58 us after the last strobe, and the droop over 450 us is 0.02 to
-   0.07 mV.
+   0.07 mV. The same floating tail later turned out to move the held value
+   in the real-time hold, and TAIL is now precharged (note on the held value
+   below).
 
 SR latch inverters skewed the wrong way
    The inverters between the StrongARM outputs and the SR latch had a
@@ -503,7 +504,8 @@ Held value in the real-time hold
    XN, so between strobes, and while CMP_EN is low, the pair is off with
    every terminal at a fixed voltage. The same bench then reads +0.02 mV.
    The systematic trip error of the offset bench moved from -1.23 mV to
-   +0.45 mV at typical (``offset`` without mismatch, scratch run).
+   +0.45 mV at typical (row ``comparator_kickback``, CI runs of commits
+   23b7b6d and 5cbf765).
 
    The second was the simulator. Every strobe drives a few hundred uA into
    the pair's gate capacitance for about 2 ns, and the floating hold node

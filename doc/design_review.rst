@@ -139,8 +139,9 @@ First review
      - Sample switch holds with both devices reverse-biased, and the
        comparator's TAIL is precharged to VDD between strobes, so the pair
        holds a fixed charge on VHOLD whatever VOUT does.
-     - ``monitor`` block bench, row ``monitor_hold_droop`` (the switch
-       alone over 450 us, 0.115 mV at worst, slow). ``hold`` block bench, row
+     - ``monitor`` block bench, row ``monitor_hold_droop`` (450 us with
+       the comparator idle, 0.115 mV at worst, slow, CI run of commit
+       5cbf765). ``hold`` block bench, row
        ``hold_strobed`` at the fast corner: monitor, hold and comparator
        through the real-time interphase and anodic phase with the
        comparator strobed at 1 MHz, at reltol 1e-6: 0.02 mV (CI run of commit
@@ -149,8 +150,9 @@ First review
        (``runs/realtime.md``). The real-time pulse's own ``hold_droop_mv``
        (3.54 mV at typical, 1.04 mV at fast, same record) misses 1 mV: at
        the tolerances that the pulse deck needs to run through, its error
-       on the floating node is of that order (design notes, ``runs/r15_hold_attempts.md``), so its row
-       stays in ``signoff/pending``.
+       on the floating node is of that order (design notes,
+       ``runs/r15_hold_attempts.md``), so its row stays in
+       ``signoff/pending``.
    * - R16
      - The monitor lags a ramping VCS at the anodic trip.
      - minor

@@ -98,7 +98,7 @@ Rows of our own, from the design reviews and the block benches:
 | Electrode charge over VDD ramps and collapses | `hbridge_rail` | 0.0125 nC | 0.0002 nC | slow, VCS 5.5 V | schematic | met |
 | Monitor MiM stress | `monitor` | 5.0 V | 2.55 V | fast | schematic | met |
 | C_IN stress over rail ramps in every order | `monitor_rails` | 5.0 V | 2.59 V | fast, VDD 1.62 V, VCSS 5.5 V | schematic | met |
-| Hold droop over 450 us, switch alone | `monitor` | 1 mV | 0.115 mV | slow | schematic | met |
+| Hold droop over 450 us, comparator idle in the window | `monitor` | 1 mV | 0.115 mV | slow | schematic | met |
 | Held value over the real-time hold, comparator strobed at 1 MHz, reltol 1e-6 | `hold` | 1 mV | 0.02 mV | fast | schematic | met |
 | Monitor tail headroom, largest droop | `monitor` | at least 0.3 V | 0.59 V | slow | schematic | met |
 | Monitor saturation margin, largest droop | `monitor` | at least 50 mV | 179 mV | tt | schematic | met |
