@@ -125,3 +125,11 @@ plots: all
 	  $(PLOT_RUNS)/trim_slow/spec/trim_curve/slow_temp_27/trim_curve.txt \
 	  $(PLOT_RUNS)/trim_fast/spec/trim_curve/fast_temp_27/trim_curve.txt \
 	  $(PLOT_RUNS)/realtime_tt/spec/realtime/tt_scale_10_twake_20_vcs_4.5/pulse_waveform.txt
+
+# Residual budget of the scaled pulse at tt, slow and fast, with one source
+# turned off at a time, recorded in runs/budget.md
+.PHONY: budget
+budget: all
+	tclsh scripts/budget_netlists.tcl build/netlist/monitor.spice spice/raivel.spice bench/pulse.sp build/budget
+	@mkdir -p runs
+	tclsh scripts/budget.tcl sweeps/budget.cases runs/budget.md $(JOBS)

@@ -26,12 +26,17 @@ Vdig vdig 0 {vdd}
 .param tclk={100n * scale}
 .csparam tclk={tclk}
 .param cs_nominal={0.1u * scale} cs_coefficient=-0.04
+.csparam cs_nominal={cs_nominal}
+.csparam cs_coefficient={cs_coefficient}
 Cs cs 0 {cs_nominal}
 Bcs_coefficient cs 0 i = ddt(0.5 * cs_nominal * cs_coefficient * (v(cs) - 4.5) * (v(cs) - 4.5))
+* The VCS current is read across its bond wire: a 0 V ammeter there carries
+* only gate current in the interphase and holds abstol at 0.1 nA.
+.param rbond=0.3
+.csparam rbond={rbond}
 Resr cs cs_force 0.05
-Rbond_force cs_force vcs_meas 0.3
-Vvcs_meas vcs_meas vcs 0
-Rbond_sense cs vcss 0.3
+Rbond_force cs_force vcs {rbond}
+Rbond_sense cs vcss {rbond}
 
 * bench charger, cut by CHG_EN through a 200 ns delay. The sequencer's outputs
 * are all low at the operating point, so the charger is also held on for the
@@ -50,6 +55,7 @@ Bcharge_on charge_on 0 v = max(v(charge_ctl), v(power_on))
 .param rs=2k cdl={50n * scale}
 * R_S for the control section, which reads the electrode current through it
 .csparam rs_ohm={rs}
+.csparam cdl_farad={cdl}
 Cdl eb ndl {cdl}
 Rs ndl ea {rs}
 
@@ -113,16 +119,27 @@ Vwake2 w2 0 {tbit(twake, 2)}
 Vwake1 w1 0 {tbit(twake, 1)}
 Vwake0 w0 0 {tbit(twake, 0)}
 
+* TSKIP as the datasheet sets it for C_S's coefficient,
+* round(|k| x 11.1 uA x T_CLK / C_S x CODE x TCATH^2), for each pulse
+.func tskip_for(tcath) {max(0, floor(-cs_coefficient * 700u / 63 * tclk / cs_nominal * code * tcath * tcath + 0.5))}
+.param tskip1={tskip_for(tcath1)} tskip2={tskip_for(tcath2)}
+.csparam tskip={tskip2}
+Vskip4 k4 0 pwl(0 {tbit(tskip1, 4)} {t_tcath} {tbit(tskip1, 4)} {t_tcath + 2n} {tbit(tskip2, 4)})
+Vskip3 k3 0 pwl(0 {tbit(tskip1, 3)} {t_tcath} {tbit(tskip1, 3)} {t_tcath + 2n} {tbit(tskip2, 3)})
+Vskip2 k2 0 pwl(0 {tbit(tskip1, 2)} {t_tcath} {tbit(tskip1, 2)} {t_tcath + 2n} {tbit(tskip2, 2)})
+Vskip1 k1 0 pwl(0 {tbit(tskip1, 1)} {t_tcath} {tbit(tskip1, 1)} {t_tcath + 2n} {tbit(tskip2, 1)})
+Vskip0 k0 0 pwl(0 {tbit(tskip1, 0)} {t_tcath} {tbit(tskip1, 0)} {t_tcath + 2n} {tbit(tskip2, 0)})
+
 * sequencer in Icarus
 aclk_in [clk_pad rst_pad fire_pad] [d_clk d_rst_n d_fire] logic_in
 acmp_in [cmp] [d_cmp] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-aset_in [c5 c4 c3 c2 c1 c0 t8 t7 t6 t5 t4 t3 t2 t1 t0 w7 w6 w5 w4 w3 w2 w1 w0]
+aset_in [c5 c4 c3 c2 c1 c0 t8 t7 t6 t5 t4 t3 t2 t1 t0 w7 w6 w5 w4 w3 w2 w1 w0 k4 k3 k2 k1 k0]
 + [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic_in
++ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_k4 d_k3 d_k2 d_k1 d_k0] logic_in
 aseq [d_clk d_rst_n d_fire d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_cmp]
++ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_k4 d_k3 d_k2 d_k1 d_k0 d_cmp]
 + [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sample d_cmp_en
 + d_chg_en d_busy d_tout d_early_trip] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/raivel_seq.vvp"]
@@ -142,15 +159,15 @@ aseq_out [d_en d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cath d_anod d_short d_rst d_sampl
 
 .control
 set num_threads=1
-save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) i(vvcs_meas)
-+ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(sample) v(vcss) v(xdut.xmon.cmid) v(xdut.xmon.inm)
-+ v(xdut.xref.cx) v(xdut.xref.cz)
+save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) v(cs_force)
++ v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(sample) v(mon_rst) v(clk) v(vcss) v(xdut.xmon.cmid)
++ v(xdut.xmon.inm) v(xdut.xref.cx) v(xdut.xref.cz)
 let tstep = 0.5 * tclk
 tran $&tstep $&t_stop
 
 let vdl = v(ndl) - v(eb)
 let i_el = (v(ndl) - v(ea)) / rs_ohm
-let i_vcs = abs(i(vvcs_meas))
+let i_vcs = abs(v(cs_force) - v(vcs)) / rbond
 let vth = 0.5 * v(vdd_src)[0]
 let td_edge = 10 * tclk
 
@@ -186,6 +203,9 @@ let i_half = 0.5 * abs(i_cath)
 meas tran t_trip when v(cmp)=$&vth td=$&t_a2 rise=last
 meas tran t_bridge_off when i_abs=$&i_half td=$&t_trip fall=1
 
+* the deciding strobe: the last CLK rise at the comparator before it
+meas tran t_strobe when v(clk)=$&vth rise=last from=$&t_a2 to=$&t_trip
+
 * hold droop from the end of the sample to just before the strobe that
 * trips. The decision itself kicks VHOLD once it has been taken.
 meas tran t_sample_off when v(sample)=$&vth td=$&td_edge fall=2
@@ -193,6 +213,28 @@ let t_hold_start = t_sample_off + tclk
 let t_hold_end = t_trip - 0.3 * tclk
 meas tran vhold_start find v(xdut.vhold) at=$&t_hold_start
 meas tran vhold_end find v(xdut.vhold) at=$&t_hold_end
+
+* Residual budget, in strobes of the cathodic current. The monitor counts
+* the cathodic droop from its release (TSKIP + 0.5 cycles into the phase)
+* to the sample, and the anodic droop from its release (a cycle before the
+* bridge turns on) to VOUT crossing VHOLD. C_S's own charge over each window
+* comes from its C(V) law at the plate node cs, so the windows split the
+* anodic excess exactly into the lines below.
+meas tran t_release_c when v(mon_rst)=$&vth td=$&t_c2 fall=1
+meas tran t_release_a when v(mon_rst)=$&vth td=$&t_sample_off fall=1
+meas tran t_cross when v(xdut.vout)=v(xdut.vhold) td=$&t_release_a rise=1
+meas tran q_skip integ i_el from=$&t_c2 to=$&t_release_c
+meas tran q_window_c integ i_el from=$&t_release_c to=$&t_sample_off
+meas tran q_window_a integ i_el from=$&t_release_a to=$&t_cross
+meas tran q_to_strobe integ i_el from=$&t_a2 to=$&t_strobe
+meas tran q_to_cross integ i_el from=$&t_a2 to=$&t_cross
+meas tran vcs_release_c find v(cs) at=$&t_release_c
+meas tran vcs_sample find v(cs) at=$&t_sample_off
+meas tran vcs_release_a find v(cs) at=$&t_release_a
+meas tran vcs_cross find v(cs) at=$&t_cross
+let t_slope = t_cross - 20 * tclk
+meas tran vout_cross find v(xdut.vout) at=$&t_cross
+meas tran vout_before find v(xdut.vout) at=$&t_slope
 
 * VCS current around each edge of the second pulse
 let w0 = t_o2 - tclk
@@ -224,7 +266,35 @@ let charge_ratio = -q_anod / q_cath
 let t_cath_us = (t_cf2 - t_c2) * 1e6
 let t_anod_us = (t_af2 - t_a2) * 1e6
 let trip_to_off_cycles = (t_bridge_off - t_trip) / tclk
-let hold_droop_mv = abs(vhold_end - vhold_start) * 1000
+let hold_change_mv = (vhold_end - vhold_start) * 1000
+let hold_droop_mv = abs(hold_change_mv)
+let strobe_to_off_cycles = (t_bridge_off - t_strobe) / tclk
+
+* budget lines; C_S's charge Q(V) = C0 (x + k x^2 / 2), x = V - 4.5 V
+let q_strobe = i_cath * tclk
+let x1 = vcs_release_c - 4.5
+let x2 = vcs_sample - 4.5
+let qcs_c = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
+let droop_c = vcs_release_c - vcs_sample
+let x1 = vcs_release_a - 4.5
+let x2 = vcs_cross - 4.5
+let qcs_a = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
+let droop_a = vcs_release_a - vcs_cross
+let c_window_c = qcs_c / droop_c
+let c_window_a = qcs_a / droop_a
+let cathodic_strobes = q_cath / q_strobe
+let anodic_strobes = -q_anod / q_strobe - cathodic_strobes
+let budget_skip = -q_skip / q_strobe
+let budget_cs = (c_window_a - c_window_c) * droop_c / q_strobe
+let budget_vcs_other = ((qcs_c - q_window_c) - (qcs_a + q_window_a)) / q_strobe
+let budget_droop = c_window_a * (droop_a - droop_c) / q_strobe
+let vout_per_strobe = (vout_cross - vout_before) / 20
+let budget_hold = hold_change_mv / 1000 / vout_per_strobe
+let budget_lag = budget_droop - budget_hold
+let budget_quantisation = (q_to_cross - q_to_strobe) / q_strobe
+let budget_stop = (q_to_strobe - q_anod) / q_strobe
+let budget_sum = budget_skip + budget_cs + budget_vcs_other + budget_droop + budget_quantisation + budget_stop
+let mv_per_strobe = q_strobe / cdl_farad * 1000
 let i_vcs_peak = ip_open
 if ip_cath_on > i_vcs_peak
   let i_vcs_peak = ip_cath_on
@@ -262,7 +332,9 @@ let timeout = tout_end > vth
 print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
 print i_vcs_peak_ma mim_max_v
-print trip_to_off_cycles hold_droop_mv
+print trip_to_off_cycles strobe_to_off_cycles hold_droop_mv hold_change_mv
+print tskip cathodic_strobes anodic_strobes mv_per_strobe budget_sum budget_skip budget_cs budget_vcs_other
+print budget_hold budget_lag budget_quantisation budget_stop
 
 * electrode voltage and current for the datasheet's plot (scripts/plots.tcl)
 set wr_singlescale

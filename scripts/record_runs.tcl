@@ -96,14 +96,8 @@ proc record {job} {
     return [join $lines \n]
 }
 
-proc main {argv} {
-    if {[llength $argv] < 2} { error "usage: record_runs.tcl CASES OUT.md \[JOBS\]" }
-    lassign $argv cases_path out_path jobs
-    if {$jobs eq ""} { set jobs 4 }
-    set root [pwd]
-    set cases [read_cases $cases_path]
-    # the commit that the runs simulate; a dirty tree is said so
-    if {[catch {exec git describe --always --dirty} commit]} { set commit "unknown (no git)" }
+# Runs every case, JOBS at a time, and returns the finished jobs by name
+proc run_cases {cases jobs root} {
     set pending $cases
     set running {}
     set done {}
@@ -127,6 +121,23 @@ proc main {argv} {
         }
         set running $still
     }
+    return $done
+}
+
+# the commit that the runs simulate; a dirty tree is said so
+proc current_commit {} {
+    if {[catch {exec git describe --always --dirty} commit]} { set commit "unknown (no git)" }
+    return $commit
+}
+
+proc main {argv} {
+    if {[llength $argv] < 2} { error "usage: record_runs.tcl CASES OUT.md \[JOBS\]" }
+    lassign $argv cases_path out_path jobs
+    if {$jobs eq ""} { set jobs 4 }
+    set root [pwd]
+    set cases [read_cases $cases_path]
+    set commit [current_commit]
+    set done [run_cases $cases $jobs $root]
     set f [open $out_path w]
     puts $f "# [file rootname [file tail $out_path]]\n"
     puts $f "Written by scripts/record_runs.tcl from $cases_path on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], at commit $commit. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say \"on the schematic\" for both).\n"
