@@ -21,6 +21,7 @@ module seq_bench;
   logic [5:0] CODE = 6'd63;
   logic [8:0] TCATH = 9'd350;
   logic [7:0] TWAKE = 8'd20;
+  logic [4:0] TSKIP = 5'd0;
   logic [4:0] TRIM = 5'd16;
   wire        CMP;
   logic       EN, CATH, ANOD, SHORT, RST, SAMPLE, CMP_EN, CHG_EN, BUSY, TOUT, EARLY_TRIP;
@@ -59,8 +60,9 @@ module seq_bench;
 
     check(!(CATH && ANOD), "both diagonals on");
     check(!((CATH || ANOD) && SHORT), "bridge on with the short closed");
-    check(!(CATH || ANOD) || (EN && BUSY && !RST && !SAMPLE && !CHG_EN),
-          "bridge on without the blocks awake, the monitor released and the charger cut");
+    check(!(CATH || ANOD) || (EN && BUSY && !SAMPLE && !CHG_EN),
+          "bridge on without the blocks awake and the charger cut");
+    check(!ANOD || !RST, "anodic bridge on with the monitor in reset");
     check(!SAMPLE || (EN && !RST && !CATH && !ANOD && !SHORT), "sample outside the interphase");
     check(SHORT || (EN && BUSY && !CHG_EN), "short open outside a pulse or with the charger on");
     check(CHG_EN || EN, "charger cut while powered down");
@@ -85,7 +87,9 @@ module seq_bench;
   int                 rise_at [SIGNALS][EDGES];
   int                 fall_at [SIGNALS][EDGES];
   logic [5:0]         pulse_code;
+  int                 pulse_tskip;
   int                 trip_at;
+  logic               cmp_previous;
   real                v_dl_previous, v_dl_start, v_dl_end;
   real                i_sink_low, i_sink_high;
 
@@ -117,8 +121,9 @@ module seq_bench;
       if (now[CATH_BIT] && !previous[CATH_BIT]) v_dl_start = v_dl_previous;
       if (!now[ANOD_BIT] && previous[ANOD_BIT]) v_dl_end = model.v_dl;
 
-      // CMP changes on the strobe, so a level read here is that cycle's decision
-      if (ANOD && CMP === 1'b1 && trip_at < 0) trip_at = cycle;
+      // CMP changes just after the strobe, so a rise seen here is that cycle's decision
+      if (previous[ANOD_BIT] && CMP === 1'b1 && cmp_previous === 1'b0 && trip_at < 0)
+        trip_at = cycle;
 
       if (CATH || ANOD) begin
         if (model.i_sink < i_sink_low) i_sink_low = model.i_sink;
@@ -127,8 +132,35 @@ module seq_bench;
     end
 
     previous = now;
+    cmp_previous = CMP;
     v_dl_previous = model.v_dl;
   end
+
+  // ANOD and RST at any instant: every change, a zero-width one included,
+  // the ANOD fall's delay from the last rising edge and the first RST fall
+  // from the CATH rise
+  real clock_rose_at;
+  int  anod_changes, rst_changes;
+  real anod_latency;
+  real cath_rose_at, release_delay;
+
+  always @(posedge CLK) clock_rose_at = $realtime;
+
+  always @(ANOD)
+    if (recording) begin
+      anod_changes++;
+      if (ANOD === 1'b0) anod_latency = $realtime - clock_rose_at;
+    end
+
+  always @(RST)
+    if (recording) begin
+      rst_changes++;
+      if (RST === 1'b0 && release_delay < 0.0 && cath_rose_at >= 0.0)
+        release_delay = $realtime - cath_rose_at;
+    end
+
+  always @(posedge CATH)
+    if (recording && cath_rose_at < 0.0) cath_rose_at = $realtime;
 
   task automatic start_record();
     for (int s = 0; s < SIGNALS; s++) begin
@@ -144,7 +176,13 @@ module seq_bench;
     i_sink_low = 1.0;
     i_sink_high = -1.0;
     pulse_code = CODE;
+    pulse_tskip = TSKIP;
     trip_at = -1;
+    anod_changes = 0;
+    rst_changes = 0;
+    anod_latency = -1.0;
+    cath_rose_at = -1.0;
+    release_delay = -1.0;
     recording = 1;
   endtask
 
@@ -210,12 +248,16 @@ module seq_bench;
           $sformatf("%s: %s at cycle %0d, expected %0d", label, what, position, expected));
   endtask
 
-  // order and gaps of every output in one pulse
+  // Order and gaps of every output in one pulse. The state machine leaves the
+  // anodic phase on the edge after a direct stop, or on the edge that drops
+  // ANOD after a timeout or a decision taken before the stop was armed.
   task automatic check_order(input string label, input int twake, input int tcath);
-    int start, cath_end, anod_end;
+    int start, cath_end, anod_end, off, tskip;
+    tskip = (pulse_tskip < tcath) ? pulse_tskip : tcath - 1;
     start = rise_at[EN_BIT][0];
     cath_end = fall_at[CATH_BIT][0];
     anod_end = fall_at[ANOD_BIT][0];
+    off = anod_end + (anod_latency > 0.0 ? 1 : 0);
 
     edges(label, EN_BIT, "EN", 1, 1);
     edges(label, CATH_BIT, "CATH", 1, 1);
@@ -226,15 +268,23 @@ module seq_bench;
     edges(label, CMP_EN_BIT, "CMP_EN", 1, 1);
     edges(label, CHG_EN_BIT, "CHG_EN", 1, 1);
     edges(label, BUSY_BIT, "BUSY", 1, 1);
+    check(anod_changes == 2, $sformatf("%s: ANOD changed %0d times, a glitch", label,
+                                       anod_changes));
+    check(rst_changes == 4, $sformatf("%s: RST changed %0d times, expected 4", label,
+                                      rst_changes));
 
     // wake: the charger is cut in the last two cycles, then the short opens
     at(label, "BUSY rise", rise_at[BUSY_BIT][0], start);
     at(label, "charger cut", fall_at[CHG_EN_BIT][0], start + twake - 2);
     at(label, "short open", fall_at[SHORT_BIT][0], start + twake);
 
-    // cathodic: monitor released, then the bridge
-    at(label, "monitor release", fall_at[RST_BIT][0], start + twake + 1);
+    // Cathodic: the bridge, then the monitor released on the falling edge
+    // TSKIP cycles later, seen at the next mid-cycle
     at(label, "cathodic start", rise_at[CATH_BIT][0], start + twake + 2);
+    at(label, "monitor release", fall_at[RST_BIT][0], start + twake + 2 + tskip + 1);
+    check(release_delay == (tskip + 0.5) * PERIOD,
+          $sformatf("%s: monitor released %.1f ns after CATH rose, expected %.1f ns", label,
+                    release_delay, (tskip + 0.5) * PERIOD));
     at(label, "cathodic end", cath_end, start + twake + 2 + tcath);
 
     // interphase: sample, monitor reset, comparator enabled, monitor released
@@ -245,13 +295,19 @@ module seq_bench;
     at(label, "second monitor release", fall_at[RST_BIT][1], cath_end + 100);
     at(label, "anodic start", rise_at[ANOD_BIT][0], cath_end + 101);
 
-    // one cycle with the bridge off, then the short and the charger
-    at(label, "short closed", rise_at[SHORT_BIT][0], anod_end + 1);
-    at(label, "monitor reset after the pulse", rise_at[RST_BIT][1], anod_end + 1);
-    at(label, "comparator disable", fall_at[CMP_EN_BIT][0], anod_end + 1);
-    at(label, "charger restored", rise_at[CHG_EN_BIT][0], anod_end + 2);
-    at(label, "power down", fall_at[EN_BIT][0], anod_end + 2);
-    at(label, "end of BUSY", fall_at[BUSY_BIT][0], anod_end + 101);
+    // one cycle in BRIDGE_OFF, then the short and the charger
+    at(label, "short closed", rise_at[SHORT_BIT][0], off + 1);
+    at(label, "monitor reset after the pulse", rise_at[RST_BIT][1], off + 1);
+    at(label, "comparator disable", fall_at[CMP_EN_BIT][0], off + 1);
+    at(label, "charger restored", rise_at[CHG_EN_BIT][0], off + 2);
+    at(label, "power down", fall_at[EN_BIT][0], off + 2);
+    at(label, "end of BUSY", fall_at[BUSY_BIT][0], off + 101);
+  endtask
+
+  // ANOD cut on an edge by the registered path
+  task automatic check_registered_stop(input string label);
+    check(anod_latency == 0.0, $sformatf("%s: ANOD fell %.3f ns after the edge, expected on it",
+                                         label, anod_latency));
   endtask
 
   // sink current of the model against CODE x LSB, through both phases
@@ -264,16 +320,26 @@ module seq_bench;
                     i_sink_low * 1e6, i_sink_high * 1e6, expected * 1e6));
   endtask
 
-  // A pulse ended by the comparator at the balance: the bridge opens on the
-  // edge after the strobe that tripped, and the electrode keeps little charge.
-  task automatic check_balanced(input string label);
-    check(trip_at >= 0 && fall_at[ANOD_BIT][0] == trip_at + 1,
+  // A pulse ended by the comparator at the balance: ANOD falls the model's
+  // decision delay after the strobe that tripped, well within a fifth of the
+  // period, and the electrode keeps little charge.
+  task automatic check_trip(input string label);
+    check(trip_at >= 0 && fall_at[ANOD_BIT][0] == trip_at,
           $sformatf("%s: bridge off at cycle %0d after the trip at %0d", label,
                     fall_at[ANOD_BIT][0], trip_at));
-    check(residual() >= -RESIDUAL_MAX && residual() <= RESIDUAL_MAX,
-          $sformatf("%s: C_DL residual %.2f mV", label, residual() * 1e3));
+    check(anod_latency > 0.0 && anod_latency <= 0.2 * PERIOD
+          && anod_latency - model.comparator_delay * 1e9 < 1e-3
+          && model.comparator_delay * 1e9 - anod_latency < 1e-3,
+          $sformatf("%s: ANOD fell %.3f ns after the strobe, expected %.3f ns", label,
+                    anod_latency, model.comparator_delay * 1e9));
     check(rises[TOUT_BIT] == 0 && TOUT === 1'b0, {label, ": TOUT raised"});
     check(rises[EARLY_BIT] == 0 && EARLY_TRIP === 1'b0, {label, ": EARLY_TRIP raised"});
+  endtask
+
+  task automatic check_balanced(input string label);
+    check_trip(label);
+    check(residual() >= -RESIDUAL_MAX && residual() <= RESIDUAL_MAX,
+          $sformatf("%s: C_DL residual %.2f mV", label, residual() * 1e3));
   endtask
 
   task automatic check_quiet(input string label);
@@ -284,17 +350,19 @@ module seq_bench;
                     SHORT, RST, SAMPLE, CMP_EN, CHG_EN, BUSY));
   endtask
 
-  // CMP forced high so that the anodic phase lasts the given number of cycles
+  // CMP forced high 1 ns after the given strobe, counted from the edge that
+  // turns the bridge on as strobe 1
   task automatic trip_after(input int cycles);
     wait_for(ANOD_BIT, 1'b1);
     repeat (cycles - 1) @(posedge CLK);
     #1 force CMP = 1'b1;
   endtask
 
-  task automatic settings(input int code, input int tcath, input int twake);
+  task automatic settings(input int code, input int tcath, input int twake, input int tskip = 0);
     CODE = 6'(code);
     TCATH = 9'(tcath);
     TWAKE = 8'(twake);
+    TSKIP = 5'(tskip);
   endtask
 
   // reset asserted inside a cycle, held three cycles, released on a falling edge
@@ -328,6 +396,8 @@ module seq_bench;
   endtask
 
   real sink_at [64];
+  int  skips [3] = '{0, 3, 31};
+  int  skipped [3];
 
   initial RST_N = 1'b0;
 
@@ -349,8 +419,9 @@ module seq_bench;
     check_quiet("idle after reset");
     end_case("reset at start");
 
+    // TSKIP 3 from the formula at -4%/V, the nominal model's C_S
     begin_case("normal pulse");
-    settings(63, 350, 20);
+    settings(63, 350, 20, 3);
     pulse("normal pulse");
     check_order("normal pulse", 20, 350);
     check_balanced("normal pulse");
@@ -387,6 +458,7 @@ module seq_bench;
     check_order("stuck low", 20, 350);
     check(anodic_cycles() == 437, $sformatf("stuck low: timeout after %0d cycles",
                                             anodic_cycles()));
+    check_registered_stop("stuck low");
     at("stuck low", "TOUT rise", rise_at[TOUT_BIT][0], fall_at[ANOD_BIT][0]);
     edges("stuck low", EARLY_BIT, "EARLY_TRIP", 0, 0);
     repeat (100) @(negedge CLK);
@@ -406,6 +478,8 @@ module seq_bench;
 
     // A level left high must not end the anodic phase before the bridge is
     // on: the first strobe after the bridge turned on ends it, two cycles in.
+    // CMP was never low, so the direct stop stays unarmed and the registered
+    // path ends the phase.
     begin_case("comparator stuck high");
     settings(63, 350, 20);
     force CMP = 1'b1;
@@ -414,6 +488,7 @@ module seq_bench;
     check_order("stuck high", 20, 350);
     check(anodic_cycles() == 2, $sformatf("stuck high: anodic phase of %0d cycles",
                                           anodic_cycles()));
+    check_registered_stop("stuck high");
     at("stuck high", "EARLY_TRIP rise", rise_at[EARLY_BIT][0], fall_at[ANOD_BIT][0]);
     edges("stuck high", TOUT_BIT, "TOUT", 0, 0);
     repeat (100) @(negedge CLK);
@@ -423,13 +498,41 @@ module seq_bench;
     check_balanced("after stuck high");
     end_case("comparator stuck high");
 
-    // anodic phases one cycle short of half of TCATH and at half, TCATH even and odd
+    // A high left from strobes before the arming, held until the next
+    // decision lands, as a latch would: through the strobe that turns the
+    // bridge on, then through the first armed strobe. Neither may touch ANOD.
+    begin_case("stale comparator level");
+    for (int strobe = 1; strobe <= 2; strobe++) begin
+      string label;
+      label = $sformatf("stale until strobe %0d", strobe);
+      settings(63, 350, 20);
+      start_record();
+      fork
+        fire();
+        begin
+          wait_for(CMP_EN_BIT, 1'b1);
+          force CMP = 1'b1;
+          @(posedge ANOD);
+          repeat (strobe - 1) @(posedge CLK);
+          #(model.comparator_delay * 1e9) release CMP;
+        end
+      join
+      wait_done(label);
+      recording = 0;
+      check_order(label, 20, 350);
+      check_balanced(label);
+    end
+    end_case("stale comparator level");
+
+    // Decisions at the strobe one short of half of TCATH and at half, TCATH
+    // even and odd. EARLY_TRIP counts to the deciding strobe, as before the
+    // direct stop, and the bridge is now on one cycle less than that count.
     begin_case("short anodic phase");
     for (int tcath = 40; tcath <= 41; tcath++)
       for (int length = (tcath + 1) / 2 - 1; length <= (tcath + 1) / 2; length++) begin
         string label;
         bit early;
-        label = $sformatf("trip after %0d of %0d", length, tcath);
+        label = $sformatf("trip at strobe %0d of %0d", length, tcath);
         early = 2 * length < tcath;
         settings(63, tcath, 20);
         start_record();
@@ -441,8 +544,8 @@ module seq_bench;
         recording = 0;
         release CMP;
         check_order(label, 20, tcath);
-        check(anodic_cycles() == length, $sformatf("%s: anodic phase of %0d cycles", label,
-                                                   anodic_cycles()));
+        check(anodic_cycles() == length - 1, $sformatf("%s: anodic phase of %0d cycles", label,
+                                                       anodic_cycles()));
         check(EARLY_TRIP === early, $sformatf("%s: EARLY_TRIP %b", label, EARLY_TRIP));
         check(TOUT === 1'b0, {label, ": TOUT raised"});
       end
@@ -467,25 +570,66 @@ module seq_bench;
     release CMP;
     check(anodic_cycles() == 500, $sformatf("TCATH 511: timeout after %0d cycles",
                                             anodic_cycles()));
+    check_registered_stop("TCATH 511 stuck low");
     settings(63, 40, 0);
     pulse("TWAKE 0");
     check_order("TWAKE 0", 3, 40);
     end_case("clamp");
 
-    // settings changed in every phase are taken at the next FIRE only
-    begin_case("settings in mid-pulse");
-    settings(45, 120, 20);
+    // Monitor release TSKIP + 0.5 cycles after CATH rises. The held droop
+    // loses about TSKIP cycles, and so does the anodic phase.
+    begin_case("monitor release");
+    foreach (skips[i]) begin
+      string label;
+      label = $sformatf("TSKIP %0d", skips[i]);
+      settings(63, 350, 20, skips[i]);
+      pulse(label);
+      check_order(label, 20, 350);
+      check_trip(label);
+      skipped[i] = anodic_cycles();
+      $display("%s: anodic %0d cycles, C_DL residual %.3f mV", label, anodic_cycles(),
+               residual() * 1e3);
+      check(skipped[0] - skipped[i] >= skips[i] - 1 && skipped[0] - skipped[i] <= skips[i] + 1,
+            $sformatf("%s: anodic phase of %0d cycles against %0d at TSKIP 0", label,
+                      skipped[i], skipped[0]));
+    end
+
+    // TSKIP changed before and after the release has no effect on this pulse
+    settings(63, 350, 20, 3);
     start_record();
     fire();
-    settings(7, 300, 60);
+    TSKIP = 5'd31;
     wait_for(CATH_BIT, 1'b1);
+    TSKIP = 5'd0;
+    wait_for(RST_BIT, 1'b0);
+    TSKIP = 5'd17;
+    wait_done("TSKIP changed");
+    recording = 0;
+    pulse_tskip = 3;
+    check_order("TSKIP changed", 20, 350);
+    check_balanced("TSKIP changed");
+
+    // clamped half a cycle short of the end of CATH
+    settings(63, 20, 20, 31);
+    pulse("TSKIP 31 at TCATH 20");
+    check_order("TSKIP 31 at TCATH 20", 20, 20);
+    end_case("monitor release");
+
+    // settings changed in every phase are taken at the next FIRE only
+    begin_case("settings in mid-pulse");
+    settings(45, 120, 20, 5);
+    start_record();
+    fire();
+    settings(7, 300, 60, 20);
+    wait_for(CATH_BIT, 1'b1);
+    settings(20, 9, 3, 0);
     repeat (10) @(posedge CLK);
-    settings(20, 9, 3);
+    settings(21, 10, 4, 31);
     wait_for(SAMPLE_BIT, 1'b1);
-    settings(50, 200, 100);
+    settings(50, 200, 100, 1);
     wait_for(ANOD_BIT, 1'b1);
     repeat (10) @(posedge CLK);
-    settings(33, 60, 30);
+    settings(33, 60, 30, 2);
     wait_done("mid-pulse settings");
     recording = 0;
     check_order("mid-pulse settings", 20, 120);

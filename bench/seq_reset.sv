@@ -12,6 +12,7 @@ module seq_reset;
   logic [5:0] CODE;
   logic [8:0] TCATH;
   logic [7:0] TWAKE;
+  logic [4:0] TSKIP;
   logic       CMP;
   logic       EN, CATH, ANOD, SHORT, RST, SAMPLE, CMP_EN, CHG_EN, BUSY, TOUT, EARLY_TRIP;
   logic [5:0] B;
@@ -49,12 +50,13 @@ module seq_reset;
       end
   end
 
-  // comparator: trips 30 strobes into the anodic phase, low while disabled
+  // comparator: trips 30 strobes into the anodic phase, low while disabled,
+  // its decision 5 ns after the strobe
   int strobes = 0;
   always @(posedge CLK)
     if (comparator_on) begin
       strobes <= ANOD ? strobes + 1 : 0;
-      CMP <= CMP_EN && ANOD && strobes + 1 >= 30;
+      CMP <= #5 CMP_EN && ANOD && strobes + 1 >= 30;
     end
 
   task automatic drive_inputs();
@@ -62,6 +64,7 @@ module seq_reset;
     CODE = 6'd63;
     TCATH = 9'd40;
     TWAKE = 8'd20;
+    TSKIP = 5'd3;
     CMP = 1'b0;
     comparator_on = 1;
   endtask

@@ -62,6 +62,10 @@ TRIM[4:0]    input     VDD              full-scale trim, 16 is the middle
 TCATH[8:0]   input     VDD              cathodic length in CLK cycles, clamped
                                         to 400
 TWAKE[7:0]   input     VDD              wake-up wait in CLK cycles, at least 3
+TSKIP[4:0]   input     VDD              cycles of the cathodic phase left out of
+                                        the held droop, set from C_S's voltage
+                                        coefficient (next section), clamped to
+                                        TCATH - 1
 CHG_EN       output    VDD              high while the charger may feed C_S
 BUSY         output    VDD              pulse in progress
 TOUT         output    VDD              last anodic phase ended by the timeout
@@ -88,10 +92,25 @@ Bond wires                       0.3 ohm each in VCS, VCSS and VSS_SINK
 
 C_S must be a part whose capacitance changes by at most 4% per volt over
 4 to 5.5 V, read from its vendor's DC-bias curve. The droop measures charge
-only if C_S is linear. A coefficient of -4%/V is what the whole-circuit
-pulse is simulated with, and the residual then stays within its limit at
-every corner. A class-II ceramic at 8%/V was estimated in the design review to
-add about 10 mV of residual.
+exactly only if C_S is linear. With C(V) = C0 (1 + k (V - 4.5 V)) the
+anodic phase runs lower on the curve, and the droop over-counts its charge
+by about -k times the cathodic droop. The macro therefore leaves the first
+TSKIP + 0.5 cycles of the cathodic phase out of the held droop, and the SoC
+sets::
+
+    TSKIP = round(|k| x 11.1 uV x CODE x TCATH^2)
+
+where 11.1 uV is the droop of one LSB over one clock period (11.1 uA x 1 us
+/ 1 uF). For example, a part at -4%/V with CODE = 63 and TCATH = 350 needs
+round(0.04 x 11.1 uV x 63 x 350 x 350) = round(3.43) = 3, and a part at
+-12%/V needs 10. The fixed half cycle centres the strobe quantisation, since
+the anodic phase stops at the first strobe after the droops match. In the
+real-number model (``tests/test_model_pulse.tcl``, 1 mV hold pedestal) a
+pulse at -12%/V with TSKIP = 10 moves anodic and cathodic charge within
+0.002% of each other, against 3.1% more anodic charge with TSKIP = 0. The
+whole circuit has not been simulated with TSKIP. Before TSKIP, a
+class-II ceramic at 8%/V was estimated in the design review to add about
+10 mV of residual.
 
 The charger must be disconnected while CHG_EN is low. The macro drops
 CHG_EN two cycles before the short opens and raises it again one cycle after
@@ -107,24 +126,29 @@ State        Length         What happens
 ============ ============== ===================================================
 IDLE         until FIRE     blocks off, short closed, CHG_EN high
 WAKE         TWAKE          blocks on, CHG_EN low for the last two cycles
-CATH         TCATH + 2      short opens, monitor released, bridge cathodic for
-                            TCATH cycles
+CATH         TCATH + 2      short opens, bridge cathodic for TCATH cycles,
+                            monitor released TSKIP + 0.5 cycles after the
+                            bridge turns on
 INTER        100            bridge off, droop sampled onto C_H, monitor reset,
                             comparator armed
 ANOD         to the trip    monitor released, bridge anodic until the
                             comparator trips, or 1.25 x TCATH (TOUT)
-bridge off   1              bridge and short both open
+bridge off   1 after the    bridge and short both open
+             trip's cycle
 SHORT        100            short closed, CHG_EN high, then IDLE
 ============ ============== ===================================================
 
-CODE, TCATH and TWAKE are latched when FIRE is accepted, so changes during
-a pulse take effect at the next one. FIRE during a pulse is ignored. RST_N
-low opens the bridge and closes the short at once. TWAKE must cover the
-wake-up time (at most 6.8 us, table below), so 20 is the setting at
+CODE, TCATH, TWAKE and TSKIP are latched when FIRE is accepted, so changes
+during a pulse take effect at the next one. FIRE during a pulse is ignored.
+RST_N low opens the bridge and closes the short at once. TWAKE must cover
+the wake-up time (at most 6.8 us, table below), so 20 is the setting at
 1 MHz.
 
-The anodic phase ends within about one cycle of the comparator's decision.
-A decision taken before half of TCATH points to a dead monitor or an open
+The comparator's decision turns the anodic bridge off directly, so the
+anodic phase ends within the strobe's own cycle, after the comparator's
+decision time (3.4 to 7.0 ns over the corners, fitted from its schematic
+for the model), at most 3 ns of logic and the level shifter. A decision
+taken before half of TCATH points to a dead monitor or an open
 sense line and raises EARLY_TRIP. An anodic phase that reaches 1.25 x TCATH
 raises TOUT. Both stay up until the next FIRE, so the SoC can read them
 after BUSY falls.
@@ -222,6 +246,14 @@ Sequencer setup and hold slack           10 MHz, 5% derate        0 ns         0
 Sink array area                          as drawn                              41,989 um2                             layout
 ======================================== ======================== ============ ===================== ================ ==================
 
+The sequencer's direct stop and TSKIP came after that CI run. With them the
+model's real-time residual is 0.048, 0.050 and 1.64 mV at typical, slow and
+fast (charge ratio 1.0001 to 1.0029, TSKIP 3), the routed sequencer's
+setup and hold slack is 0.769 / 0.447 ns with the slow library and
+2.282 / 0.097 ns with the fast one, and the sequencer bench passes
+(runs named in the README's results). The whole-circuit rows above, the
+decision to bridge off among them, have not been run with this sequencer.
+
 Plots
 -----
 
@@ -257,9 +289,12 @@ Limitations
   1e-6 against the pulse's 2e-4, reads 0.02 mV (CI run of commit
   5cbf765). The pulse residuals above carry an error of that order, a few
   millivolts against the 25 mV limit.
-* CMP shows pulses of about 3 ns at some strobes whose decision is low. The
-  sequencer reads CMP on the falling edge and ignores them, so CMP must not
-  be used without the clock.
+* The sequencer's direct stop drops ANOD whenever CMP is high once the stop
+  is armed, so it needs a CMP that never pulses at a low decision. The
+  comparator of the CI run above showed pulses of about 3 ns at some
+  strobes whose decision was low (design notes), which would now cut ANOD
+  for as long. The whole circuit has not been simulated with the direct
+  stop.
 * At the slow corner the trim spans -15.98% to +14.96%, slightly short of
   the nominal -16% to +15%. Every corner still trims to within the
   full-scale limit.

@@ -381,6 +381,33 @@ Offset band from three samples
    the bands are -6.4 to +6.8 mV and -6.1 to +6.3 mV (offset runs of
    2026-12-21, schematic).
 
+raivel_seq
+----------
+
+Stale CMP at the arming edge
+   The first cut of the direct stop gated ANOD with CMP and the registered
+   arming flag alone. A high left on CMP by the strobe that turns the bridge
+   on is still there when the flag rises on the next edge, until that
+   edge's own decision lands a few ns later, so ANOD dropped for that long.
+   The sequencer bench's stale-level case, with the model's 5 ns comparator
+   delay, counted four ANOD changes instead of two (run on a modified copy
+   of the RTL). The gate now opens only on an edge where CMP held a low
+   decision at the falling edge before. A comparator stuck high never arms
+   it, and its pulse still ends through the registered path two cycles in.
+
+Max delay on the stop path
+   A set_max_delay of 3 ns from CMP to ANOD read -82 ns of slack in a
+   scratch OpenSTA run on two gates, because OpenSTA counts CMP's 25 ns
+   input delay and ANOD's 60 ns output delay on a max delay path too. The
+   SDC adds both back to the 3 ns.
+
+Model residual taken for the wrong unit
+   With TSKIP and the direct stop, the model's real-time residual at typical
+   read 0.048 mV (``signoff sim ... model --corner tt``), and signoff
+   refused it as a figure that seemed not to be printed in mV. It is in mV
+   and sits far under a strobe step by chance, so the model bench lists it
+   under ``as_printed``, as the pulse bench does its own.
+
 whole circuit
 -------------
 

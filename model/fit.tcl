@@ -111,7 +111,7 @@ foreach bit $bits {
 set sink [spice model/sink_fit.sp $names]
 
 # monitor, hold and comparator
-set monitor [spice model/monitor_fit.sp {monitor_gain monitor_offset hold_pedestal comparator_offset comparator_step trip_error_mv}]
+set monitor [spice model/monitor_fit.sp {monitor_gain monitor_offset hold_pedestal comparator_offset comparator_step comparator_delay trip_error_mv}]
 
 # bridge switches and short
 set bridge [spice model/bridge_fit.sp {r_short r_switch bridge_current_ua}]
@@ -119,7 +119,7 @@ set bridge [spice model/bridge_fit.sp {r_short r_switch bridge_current_ua}]
 # fitted parameters
 dict set fitted vdd $env(SIGNOFF_VDD)
 set fitted [dict merge $fitted [sink_parameters $sink]]
-foreach name {monitor_gain monitor_offset hold_pedestal comparator_offset} {
+foreach name {monitor_gain monitor_offset hold_pedestal comparator_offset comparator_delay} {
     dict set fitted $name [dict get $monitor $name]
 }
 foreach name {r_short r_switch} {
@@ -176,7 +176,7 @@ write_text [file join $dir agreement.log] $agreement\n
 figures [file join $dir agreement.log] {code_error_lsb lsb_ua worst_code}
 
 # one real-time pulse, then 1,000 at 200 Hz
-set single [icarus pulse_single pulse.vvp "+model_params=$params +pulses=1" {residual_first_mv timeouts}]
-set train [icarus pulse_train pulse.vvp "+model_params=$params +pulses=1000 +period_us=5000" {vdl_last_end_mv vdl_after_train_mv timeouts pulses}]
+set single [icarus pulse_single pulse.vvp "+model_params=$params +pulses=1" {residual_first_mv charge_ratio_first tskip timeouts}]
+set train [icarus pulse_train pulse.vvp "+model_params=$params +pulses=1000 +period_us=5000" {vdl_last_end_mv vdl_after_train_mv tskip timeouts pulses}]
 puts [pulse_figures $single $train]
 puts [format "transistor_trip_error_mv = %.5f" [dict get $monitor trip_error_mv]]

@@ -86,6 +86,10 @@ let comparator_offset = (difference_trip + difference_ahead) / 2
 let comparator_step = difference_trip - difference_ahead
 print comparator_offset comparator_step
 
+* decision delay, the deciding strobe's clock edge to CMP, both at 0.9 V
+let comparator_delay = cmprise - strobe
+print comparator_delay
+
 * droop balance of the transistors, as residual on C_DL (C_S is twice C_DL)
 meas tran anodstart find v(vcss) at=46.95u
 meas tran trip find v(vcss) at=$&before

@@ -20,12 +20,16 @@ proc sink_parameters {sink} {
     return $fitted
 }
 
-# Residuals and timeouts of one real-time pulse and of the 1,000-pulse train
-# The signed figures are in the model's sense of v_dl (EB side minus the R_S
-# side), the opposite of the pulse bench's vdl, so compare magnitudes.
+# Residuals, charge ratio, TSKIP and timeouts of one real-time pulse and of
+# the 1,000-pulse train. The signed figures are in the model's sense of v_dl
+# (EB side minus the R_S side), the opposite of the pulse bench's vdl, so
+# compare magnitudes.
 proc pulse_figures {single train} {
     if {[dict get $train pulses] != 1000} {
         fail "the pulse train fired [dict get $train pulses] pulses"
+    }
+    if {[dict get $single tskip] != [dict get $train tskip]} {
+        fail "TSKIP [dict get $single tskip] in the pulse and [dict get $train tskip] in the train"
     }
     set first [dict get $single residual_first_mv]
     set last [dict get $train vdl_last_end_mv]
@@ -35,5 +39,7 @@ proc pulse_figures {single train} {
         [format "residual_1000_mv = %.5f" [expr {abs($last)}]] \
         [format "residual_1000_signed_mv = %.5f" $last] \
         [format "vdl_after_train_mv = %.5f" [dict get $train vdl_after_train_mv]] \
+        [format "charge_ratio_realtime = %.6f" [dict get $single charge_ratio_first]] \
+        "tskip = [dict get $single tskip]" \
         "timeouts = [expr {[dict get $single timeouts] + [dict get $train timeouts]}]"] \n]
 }

@@ -32,7 +32,7 @@ module raivel_model (
   real c_s, c_s_coefficient, c_dl, r_s, r_charger, r_switch, r_short;
   real i_code0, trim_step, sink_conductance;
   real i_bit [0:5];
-  real monitor_gain, monitor_offset, hold_pedestal, comparator_offset;
+  real monitor_gain, monitor_offset, hold_pedestal, comparator_offset, comparator_delay;
 
   // observable state
   real v_dl;
@@ -42,6 +42,10 @@ module raivel_model (
   real v_hold;
   real v_sink;
   real v_base;
+
+  // charge through the electrode in each phase since the start
+  real q_cathodic;
+  real q_anodic;
 
   real t_last;
   logic rst_last, sample_last, clk_last;
@@ -120,13 +124,19 @@ module raivel_model (
     monitor_offset    = lookup(path, "monitor_offset");
     hold_pedestal     = lookup(path, "hold_pedestal");
     comparator_offset = lookup(path, "comparator_offset");
+    comparator_delay  = lookup(path, "comparator_delay");
 
     // a name that nothing reads is a typo
-    if (names.size() != 23)
-      $fatal(1, "raivel_model: %s has %0d names, expected 23", path, names.size());
+    if (names.size() != 24)
+      $fatal(1, "raivel_model: %s has %0d names, expected 24", path, names.size());
 
     if (!(c_s > 0) || !(c_dl > 0) || !(r_s > 0) || !(r_charger > 0) || !(r_short >= 0))
       $fatal(1, "raivel_model: %s has a capacitance or resistance out of range", path);
+
+    // the decision must land well inside a strobe period of 100 ns or more
+    if (!(comparator_delay > 0) || !(comparator_delay < 50e-9))
+      $fatal(1, "raivel_model: %s has comparator_delay %g s, expected above 0 and under 50 ns", path,
+             comparator_delay);
   endtask
 
   // storage capacitor: charge above V_CS_REFERENCE against voltage
@@ -172,8 +182,14 @@ module raivel_model (
 
     // electrode
     case (phase)
-      CATHODIC: v_dl += i_sink * dt / c_dl;
-      ANODIC:   v_dl -= i_sink * dt / c_dl;
+      CATHODIC: begin
+        v_dl += i_sink * dt / c_dl;
+        q_cathodic += i_sink * dt;
+      end
+      ANODIC: begin
+        v_dl -= i_sink * dt / c_dl;
+        q_anodic += i_sink * dt;
+      end
       SHORTED:  v_dl *= $exp(-dt / ((r_s + 2.0 * r_short) * c_dl));
       default: ;
     endcase
@@ -201,6 +217,8 @@ module raivel_model (
   initial begin
     read_parameters();
     v_dl = 0.0;
+    q_cathodic = 0.0;
+    q_anodic = 0.0;
     v_cs = vcs;
     v_base = vcs;
     v_out = vdd;
@@ -215,6 +233,16 @@ module raivel_model (
     sample_last = 1'b0;
     clk_last = 1'b0;
     t_last = $realtime;
+  end
+
+  // The decision reaches CMP comparator_delay after its strobe and is held
+  // there until the next one.
+  logic decided;
+  event strobed;
+
+  always @(strobed) begin
+    #(comparator_delay * 1e9);
+    if (CMP_EN) CMP = decided;
   end
 
   // events
@@ -237,11 +265,13 @@ module raivel_model (
     else if (sample_last)
       v_hold = v_out + hold_pedestal;
 
-    // comparator: strobed on the rising clock, held in its latch, forced low while disabled
+    // comparator: strobed on the rising clock, forced low while disabled
     if (!CMP_EN)
       CMP = 1'b0;
-    else if (CLK && !clk_last)
-      CMP = (v_out - v_hold > comparator_offset);
+    else if (CLK && !clk_last) begin
+      decided = (v_out - v_hold > comparator_offset);
+      -> strobed;
+    end
 
     rst_last = RST;
     sample_last = SAMPLE;

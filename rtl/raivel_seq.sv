@@ -1,10 +1,13 @@
 // Raivel pulse sequencer. A FIRE edge wakes the analog blocks, runs a
 // cathodic phase of TCATH cycles, samples the monitor, and runs the anodic
 // phase until the comparator reports that the anodic droop has matched the
-// cathodic one (or a timeout of 1.25 x TCATH, flagged on TOUT). A trip before
-// half of TCATH points to a dead monitor or an open sense line, and is flagged
-// on EARLY_TRIP. The electrode short is held whenever no phase is running,
-// including reset.
+// cathodic one (or a timeout of 1.25 x TCATH, flagged on TOUT). The monitor
+// is released TSKIP + 0.5 cycles into the cathodic phase, which takes C_S's
+// voltage coefficient out of the balance. A high decision cuts ANOD within
+// its strobe's cycle, and the state machine follows on the next edge. A trip
+// before half of TCATH points to a dead monitor or an open sense line, and is
+// flagged on EARLY_TRIP. The electrode short is held whenever no phase is
+// running, including reset.
 `timescale 1ns / 1ps
 
 module raivel_seq (
@@ -14,6 +17,7 @@ module raivel_seq (
     input  logic [5:0] CODE,
     input  logic [8:0] TCATH,
     input  logic [7:0] TWAKE,
+    input  logic [4:0] TSKIP,
     input  logic       CMP,
     output logic       EN,
     output logic [5:0] B,
@@ -42,12 +46,27 @@ module raivel_seq (
     IDLE, WAKE, CATHODIC, INTER, ANODIC, BRIDGE_OFF, SHORTING
   } state_t;
 
+  typedef struct packed {
+    logic       EN;
+    logic [5:0] B;
+    logic       CATH;
+    logic       ANOD;
+    logic       SHORT;
+    logic       RST;
+    logic       SAMPLE;
+    logic       CMP_EN;
+    logic       CHG_EN;
+    logic       BUSY;
+  } pins_t;
+
   state_t      state;
   logic [9:0]  count;
   logic [5:0]  code_q;
   logic [8:0]  tcath_q;
   logic [7:0]  twake_q;
+  logic [4:0]  tskip_q;
   logic [9:0]  timeout_q;
+  pins_t       pins, pins_next;
 
   // reset: asserted at once, released on a clock edge
   logic [1:0] reset_sync;
@@ -74,23 +93,48 @@ module raivel_seq (
   // after the strobe with no synchroniser. A decision counts only when its
   // strobe came after the anodic bridge was on, which shuts out any level
   // left from the previous pulse.
+  logic arming;
   logic armed;
   logic decision;
 
+  assign arming = (state == ANODIC) && pins.ANOD;
+
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) armed <= 1'b0;
-    else        armed <= (state == ANODIC) && ANOD;
+    else        armed <= arming;
 
   always_ff @(negedge CLK or negedge rst_n)
     if (!rst_n) decision <= 1'b0;
     else        decision <= CMP && armed;
 
+  // direct stop
+  // A high decision also cuts ANOD at once, ahead of the registered path. The
+  // gate opens only on an edge where CMP still holds a low decision, so a
+  // level left from a strobe before the arming can't cut ANOD for the few ns
+  // until the next decision. It closes a cycle after the registered ANOD has
+  // fallen, so its own edges never reach the pin.
+  logic cmp_low;
+  logic stop_armed;
+
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) cmp_low <= 1'b0;
+    else        cmp_low <= !CMP;
+
+  always_ff @(posedge CLK or negedge rst_n)
+    if (!rst_n) stop_armed <= 1'b0;
+    else        stop_armed <= arming && (stop_armed || cmp_low);
+
   // settings held for the whole pulse
   logic [8:0] tcath_clamped;
   logic [7:0] twake_clamped;
+  logic [4:0] tskip_clamped;
 
   assign tcath_clamped = (TCATH > 9'(TCATH_MAX)) ? 9'(TCATH_MAX) : TCATH;
   assign twake_clamped = (TWAKE < 8'(TWAKE_MIN)) ? 8'(TWAKE_MIN) : TWAKE;
+
+  // the monitor is released at least half a cycle before CATH falls
+  assign tskip_clamped = (9'(TSKIP) < tcath_clamped) ? TSKIP
+                       : (tcath_clamped == 9'd0) ? 5'd0 : 5'(tcath_clamped - 9'd1);
 
   // state machine
   always_ff @(posedge CLK or negedge rst_n) begin
@@ -100,6 +144,7 @@ module raivel_seq (
       code_q     <= '0;
       tcath_q    <= '0;
       twake_q    <= 8'(TWAKE_MIN);
+      tskip_q    <= '0;
       timeout_q  <= '0;
       TOUT       <= 1'b0;
       EARLY_TRIP <= 1'b0;
@@ -114,6 +159,7 @@ module raivel_seq (
             code_q     <= CODE;
             tcath_q    <= tcath_clamped;
             twake_q    <= twake_clamped;
+            tskip_q    <= tskip_clamped;
             timeout_q  <= 10'(tcath_clamped) + 10'(tcath_clamped >> 2);
             TOUT       <= 1'b0;
             EARLY_TRIP <= 1'b0;
@@ -125,7 +171,7 @@ module raivel_seq (
             count <= '0;
           end
 
-        // short open, monitor released, bridge on for TCATH cycles
+        // short open, bridge on for TCATH cycles, monitor released after TSKIP + 0.5
         CATHODIC:
           if (count == 10'(tcath_q) + 10'd1) begin
             state <= INTER;
@@ -166,19 +212,8 @@ module raivel_seq (
     end
   end
 
-  // outputs, registered so that no decode glitch reaches a switch
-  typedef struct packed {
-    logic       EN;
-    logic [5:0] B;
-    logic       CATH;
-    logic       ANOD;
-    logic       SHORT;
-    logic       RST;
-    logic       SAMPLE;
-    logic       CMP_EN;
-    logic       CHG_EN;
-    logic       BUSY;
-  } pins_t;
+  // Outputs, registered so that no decode glitch reaches a switch. ANOD alone
+  // also takes the comparator's direct stop.
 
   // powered down, bridge open, short and monitor reset closed, charger on
   localparam pins_t QUIET = '{
@@ -194,13 +229,28 @@ module raivel_seq (
     1'b0    // BUSY
   };
 
-  pins_t pins, pins_next;
-
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) pins <= QUIET;
     else        pins <= pins_next;
 
-  assign {EN, B, CATH, ANOD, SHORT, RST, SAMPLE, CMP_EN, CHG_EN, BUSY} = pins;
+  assign {EN, B, CATH, SHORT, SAMPLE, CMP_EN, CHG_EN, BUSY} =
+      {pins.EN, pins.B, pins.CATH, pins.SHORT, pins.SAMPLE, pins.CMP_EN, pins.CHG_EN, pins.BUSY};
+
+  // The cathodic release comes half a cycle after the registered RST falls.
+  // The falling-edge copy is already high when the register falls, so the OR
+  // has no glitch, and it stays low outside the cathodic phase, which keeps
+  // the anodic release on its edge.
+  logic rst_half;
+
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) rst_half <= 1'b1;
+    else        rst_half <= pins.RST && (state == CATHODIC);
+
+  assign RST = pins.RST || rst_half;
+
+  // After a direct stop the registered ANOD falls on the next edge, some ns
+  // before the comparator can change CMP again, so the pin stays low.
+  assign ANOD = pins.ANOD && !(CMP && stop_armed);
 
   // busy from FIRE to the end of the short
   always_comb begin
@@ -227,12 +277,13 @@ module raivel_seq (
         end
       end
 
+      // RST falls here TSKIP cycles after CATH rises, at the pin half a cycle later
       CATHODIC: begin
         pins_next.EN     = 1'b1;
         pins_next.B      = code_q;
         pins_next.SHORT  = 1'b0;
         pins_next.CHG_EN = 1'b0;
-        pins_next.RST    = 1'b0;
+        pins_next.RST    = (count <= 10'(tskip_q));
         pins_next.CATH   = (count >= 10'd1) && (count <= 10'(tcath_q));
       end
 

@@ -135,19 +135,24 @@ foreach {case reason} {sink_flat "full scale not above code 0" sink_garbled "a f
 }
 
 # real-time figures: magnitudes and signs of the residuals, timeouts of both runs
-set single {residual_first_mv -7.25 timeouts 0}
-set train {vdl_last_end_mv 3.5 vdl_after_train_mv -0.125 timeouts 1 pulses 1000}
+set single {residual_first_mv -7.25 charge_ratio_first 1.0125 tskip 3 timeouts 0}
+set train {vdl_last_end_mv 3.5 vdl_after_train_mv -0.125 tskip 3 timeouts 1 pulses 1000}
 set status [catch {pulse_figures $single $train} text]
 set want "residual_realtime_mv = 7.25000
 residual_realtime_signed_mv = -7.25000
 residual_1000_mv = 3.50000
 residual_1000_signed_mv = 3.50000
 vdl_after_train_mv = -0.12500
+charge_ratio_realtime = 1.012500
+tskip = 3
 timeouts = 1"
-check "pulse figures of -7.25 mV, 3.5 mV and one timeout" {$status == 0 && $text eq $want}
+check "pulse figures of -7.25 mV, 3.5 mV, TSKIP 3 and one timeout" {$status == 0 && $text eq $want}
 dict set train pulses 999
 check "a train of 999 pulses is refused" {[catch {pulse_figures $single $train}]}
 dict set train pulses 1000
+dict set train tskip 10
+check "a train with another TSKIP is refused" {[catch {pulse_figures $single $train}]}
+dict set train tskip 3
 dict unset single residual_first_mv
 check "a pulse run without its residual is refused" {[catch {pulse_figures $single $train}]}
 

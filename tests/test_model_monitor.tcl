@@ -35,7 +35,8 @@ set bridge [lines_between [read_text [file join $root model bridge_fit.sp]] "mea
 # Monitor on ideal sources (times in us). VOUT leaves reset 5 mV above VREF and
 # rises 1.95 times the 245 mV cathodic droop of VCSS, VHOLD holds it 3 mV low.
 # In the anodic window VOUT - VHOLD ramps from -20 mV at 80 us by $slope
-# mV/us and CMP rises 5 ns after the strobe at $decision. VCSS droops from
+# mV/us and CMP crosses 0.9 V 5.5 ns after the strobe's clock edge at $decision
+# (unless the last argument gives its own waveform). VCSS droops from
 # 4.255 V at 47.05 us by $anodic mV up to 10 ns before that strobe.
 proc monitor_deck {slope decision anodic {cmp ""}} {
     set before [expr {$decision - 0.01}]
@@ -71,11 +72,14 @@ check "hold_pedestal = [shown $result hold_pedestal], expected -3 mV" {[near $re
 check "comparator_offset = [shown $result comparator_offset], expected 2.405 mV" {[near $result comparator_offset 2.405e-3 2e-5]}
 check "comparator_step = [shown $result comparator_step], expected 1 mV" {[near $result comparator_step 1e-3 2e-5]}
 check "trip_error_mv = [shown $result trip_error_mv], expected -8" {[near $result trip_error_mv -8 0.02]}
+check "comparator_delay = [shown $result comparator_delay], expected 5.5 ns" {[near $result comparator_delay 5.5e-9 0.05e-9]}
 check "no failure in the log" {!$flagged}
 
-# a negative offset, 2 mV a strobe, and an anodic droop 3 mV past the cathodic one
-lassign [run_deck [monitor_deck 20 80.9005 248]] result flagged
+# a negative offset, 2 mV a strobe, an anodic droop 3 mV past the cathodic
+# one, and CMP at 0.9 V 11.5 ns after the strobe
+lassign [run_deck [monitor_deck 20 80.9005 248 "0 0 80.9115u 0 80.9125u 1.8 90u 1.8"]] result flagged
 check "comparator_offset = [shown $result comparator_offset], expected -3.19 mV" {[near $result comparator_offset -3.19e-3 2e-5]}
+check "comparator_delay = [shown $result comparator_delay], expected 11.5 ns" {[near $result comparator_delay 11.5e-9 0.05e-9]}
 check "comparator_step = [shown $result comparator_step], expected 2 mV" {[near $result comparator_step 2e-3 2e-5]}
 check "trip_error_mv = [shown $result trip_error_mv], expected +6" {[near $result trip_error_mv 6 0.02]}
 check "no failure in the log" {!$flagged}

@@ -25,9 +25,9 @@ pulse.
           +----^----+ VHOLD +-----^------+         |        |
                | RST SAMPLE       | CLK CMP_EN     |        |
  +-------------+------------------+----------------v--------+-----+
- | raivel_seq (SystemVerilog): CLK RST_N FIRE CODE TCATH TWAKE CMP |
- |  -> EN B[5:0] CATH ANOD SHORT RST SAMPLE CMP_EN CHG_EN BUSY TOUT |
- |     EARLY_TRIP                                                   |
+ | raivel_seq (SystemVerilog): CLK RST_N FIRE CODE TCATH TWAKE     |
+ |  TSKIP CMP -> EN B[5:0] CATH ANOD SHORT RST SAMPLE CMP_EN       |
+ |     CHG_EN BUSY TOUT EARLY_TRIP                                 |
  +-----------------------------------------------------------------+
 ```
 
@@ -113,6 +113,32 @@ in the same CI run it ended `SIGNOFF PASS` (Magic DRC and the kit's
 KLayout deck clean, Netgen LVS matched, capacitance extracted, 41,989 um2,
 its layout fault caught by LVS).
 
+The sequencer's direct stop and TSKIP came after that CI run. With them,
+the sequencer bench (`tclsh bench/seq.tcl`), the flow (`tclsh
+flow/run.tcl`) and the model (`signoff sim signoff/raivel.toml model
+--corner C --out build/runs/model_C` at each corner) were run again on the
+revision that added them, with these figures:
+
+| Row | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|
+| Sequencer bench, failed checks | 0 | 0 (one run) | | | RTL and model |
+| Unknown outputs from reset, Icarus | 0 | 0 (one run) | | | RTL |
+| Setup / hold slack, 5% derate | 0 ns | | 0.769 / 0.447 ns | 2.282 / 0.097 ns | OpenROAD, routed, 10 MHz |
+| Violations after detailed routing | 0 | 0 | | | OpenROAD |
+| Model against the transistors | 0.2 LSB | 0.034 LSB | 0.027 LSB | 0.019 LSB | model and extracted sink array |
+| Model residual, one real-time pulse | 25 mV | 0.048 mV | 0.050 mV | 1.64 mV | model |
+| Model residual after 1,000 pulses | reported | 0.049 mV | 0.051 mV | 1.67 mV | model |
+| Model charge ratio, TSKIP 3 | | 1.0001 | 1.0001 | 1.0029 | model |
+| Comparator decision delay, fitted | | 4.23 ns | 7.00 ns | 3.37 ns | comparator schematic |
+
+The worst setup path is now CMP to ANOD against its own 3 ns. The model's
+residual was 7.0 to 8.0 mV before: about one cycle of anodic charge came
+from the stop on the edge after the strobe and 3.4 cycles from C_S's
+coefficient, which TSKIP now takes out. The whole-circuit deck
+(`bench/pulse.sp`) still wires the sequencer without TSKIP, so the `pulse`
+rows above, the decision to bridge off among them, were not run with this
+sequencer.
+
 The pulse bench also prints the first pulse's residual (`residual_first_mv`)
 and the C_DL voltage left after the idle gap with the short held
 (`vdl_gap_mv`). An earlier scratch `signoff sim` run of the pulse at
@@ -189,7 +215,7 @@ Longer sweeps, outside CI, with the commit and command of each case
 | H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches. SHORT is gated by CATH and ANOD, and either NMOS bridge gate holds the short off. Each shifter's default, fed from SINK, turns its switches off when VDD is lost |
 | Monitor | `monitor` | Folded-cascode capacitive-feedback amplifier with an LVT pair, gain 2 from VCSS through two 4 pF MiM capacitors in series, with reset, sample switch and C_H |
 | Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV, and its TAIL is precharged to VDD with the pair's drains, so between strobes the pair holds a fixed charge on VHOLD |
-| Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short. TOUT flags an anodic phase ended by the timeout, EARLY_TRIP one ended before half of TCATH (a dead monitor or an open sense line) |
+| Sequencer | `raivel_seq` | Wake, cathodic phase with the monitor released TSKIP + 0.5 cycles in, sample, anodic phase to the comparator's trip, which drops ANOD within its strobe's cycle, short. TOUT flags an anodic phase ended by the timeout, EARLY_TRIP one ended before half of TCATH (a dead monitor or an open sense line) |
 
 The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
 nothing but nets. The sink array returns its current through its own pin,
@@ -205,14 +231,41 @@ the scaled test):
 |---|---|---|
 | IDLE | until FIRE | blocks off, short closed, charger on |
 | WAKE | TWAKE | blocks on, charger off for the last two cycles |
-| CATH | TCATH + 2 | short opens, monitor released, bridge cathodic for TCATH |
+| CATH | TCATH + 2 | short opens, bridge cathodic for TCATH, monitor released TSKIP + 0.5 cycles after CATH rises |
 | INTER | 100 | bridge off, VOUT sampled onto C_H, monitor reset, comparator armed |
-| ANOD | to the trip | monitor released, bridge anodic until a strobe taken with the bridge on trips, or 1.25 x TCATH (TOUT) |
-| bridge off | 1 | bridge and short both open |
+| ANOD | to the trip | monitor released a cycle before the bridge turns on, bridge anodic until a strobe taken with the bridge on trips, or 1.25 x TCATH (TOUT). A trip drops ANOD within its strobe's cycle |
+| bridge off | 1 after the trip's cycle | bridge and short both open |
 | SHORT | 100 | short closed, charger on, then back to IDLE with the short held |
 
-CODE, TCATH and TWAKE are latched when FIRE is accepted. TCATH is clamped
-to 400.
+CODE, TCATH, TWAKE and TSKIP are latched when FIRE is accepted. TCATH is
+clamped to 400, and TSKIP to TCATH - 1, so that the monitor is released at
+least half a cycle before CATH falls.
+
+The comparator's decision reaches ANOD through gates alone. CMP is set a few
+ns after the rising strobe and held until the next one, so once the stop is
+armed a high decision drops ANOD that long after its strobe (the SDC gives
+the logic 3 ns of its own), and the state machine follows on the next edge,
+as before. The stop is armed from the edge after the one that turns the
+bridge on, and only on an edge where CMP still holds a low decision, so a level left high
+from an earlier strobe can't cut ANOD for the few ns until the next decision
+lands. A comparator stuck high therefore never arms it, and its pulse ends
+through the registered path after two anodic cycles (EARLY_TRIP). The stop
+needs a CMP that never pulses at a low decision.
+
+TSKIP corrects for C_S's voltage coefficient. With C(V) = C0 (1 + k (V -
+4.5 V)) the anodic phase runs lower on C_S's curve, and a linear droop
+measure over-counts its charge by about -k times the cathodic droop. The
+held droop leaves out the first TSKIP + 0.5 cycles of the cathodic phase,
+and the SoC sets TSKIP = round(|k| x 11.1 uV x CODE x TCATH^2), where
+11.1 uV is one LSB's droop over one clock period (11.1 uA x 1 us / 1 uF, or
+0.1 us / 0.1 uF in the scaled test). The datasheet's -4%/V gives 3 at CODE
+63 and TCATH 350, and -12%/V gives 10. The fixed half cycle centres the
+strobe quantisation: the trip comes at the first strobe after the droops
+match, so without it the anodic phase would run 0 to 1 strobe long. The
+RST fall that starts the held droop comes from a falling-edge flop ORed
+into the registered RST, so RST falls TSKIP whole cycles and then half a
+cycle after the edge on which CATH rises. The anodic release stays on the
+edge on which ANOD's state begins.
 
 ## Getting started
 
