@@ -248,8 +248,10 @@ module raivel_seq (
 
   assign RST = pins.RST || rst_half;
 
-  // After a direct stop the registered ANOD falls on the next edge, some ns
-  // before the comparator can change CMP again, so the pin stays low.
+  // After a direct stop CMP alone holds the pin low until the registered ANOD
+  // falls on the next edge. That takes the clock tree and one flop, and the
+  // comparator needs longer to change CMP after the same edge, so the pin
+  // can't rise in between.
   assign ANOD = pins.ANOD && !(CMP && stop_armed);
 
   // busy from FIRE to the end of the short

@@ -249,8 +249,14 @@ as before. The stop is armed from the edge after the one that turns the
 bridge on, and only on an edge where CMP still holds a low decision, so a level left high
 from an earlier strobe can't cut ANOD for the few ns until the next decision
 lands. A comparator stuck high therefore never arms it, and its pulse ends
-through the registered path after two anodic cycles (EARLY_TRIP). The stop
-needs a CMP that never pulses at a low decision.
+through the registered path after two anodic cycles (EARLY_TRIP). After a
+direct stop, CMP alone holds ANOD low until the registered ANOD falls on
+the next edge. From the clock pin through the tree and that flop to the
+gate takes under 2 ns with the slow library and under 1 ns with the fast
+one (OpenSTA on the routed netlist and its SPEF), and the comparator takes
+3.4 ns (fast) to 7.0 ns (slow) to decide in the model's fit, so ANOD can't
+rise in between. The
+stop needs a CMP that never pulses at a low decision.
 
 TSKIP corrects for C_S's voltage coefficient. With C(V) = C0 (1 + k (V -
 4.5 V)) the anodic phase runs lower on C_S's curve, and a linear droop
