@@ -132,7 +132,7 @@ revision that added them, with these figures:
 | Comparator decision delay, fitted | | 4.23 ns | 7.00 ns | 3.37 ns | comparator schematic |
 
 The worst setup path is now CMP to ANOD against its own 3 ns. The model's
-residual was 7.0 to 8.0 mV before: about one cycle of anodic charge came
+residual was 5.0 to 8.0 mV before: about one cycle of anodic charge came
 from the stop on the edge after the strobe and 3.4 cycles from C_S's
 coefficient, which TSKIP now takes out. The whole-circuit deck
 (`bench/pulse.sp`) still wires the sequencer without TSKIP, so the `pulse`
