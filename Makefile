@@ -10,7 +10,7 @@ CONFIG     := signoff/raivel.toml
 
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/ref_probed.spice
 
 # Each leaf is netlisted alone. A child that is its own leaf (the level
 # shifter inside hbridge) is cut from the parent's file, because signoff
@@ -27,6 +27,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	grep -q '^\.subckt $* ' $@
 	tclsh cells/pin_order.tcl cells/$*.sym $@
 	tclsh cells/resistor_width.tcl $@ > /dev/null
+
+# ref with the 0 V loop probe for the ref_loop bench, as a copy so that
+# every other bench simulates ref without it
+build/netlist/ref_probed.spice: build/netlist/ref.spice scripts/ref_probed.tcl
+	tclsh scripts/ref_probed.tcl $< $@
 
 # Symbols are generated from the schematics' pins
 symbols:

@@ -7,12 +7,17 @@
 Vdd VDD 0 {vdd}
 Ven ENS 0 {vdd}
 .include ref_codes.inc
+
+* ref with its loop probe VLOOP (make netlist), in the same rig as the other benches
+.include $ROOT/build/netlist/ref_probed.spice
+Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref_probed
 .include ref_rig.inc
 
 * on-state voltages of the self-biased loop, as in the trim search
 .include ref_nodeset.inc
+.nodeset v(xref.fbt)=0.6
 
-* current injection at the tap side of the cell's loop break
+* current injection at the tap side of the probe
 Iinj 0 xref.fbt dc 0 ac 0
 
 .control

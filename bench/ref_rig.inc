@@ -1,6 +1,7 @@
-* Reference and sink array with their loads, shared by the reference benches.
-* The deck sets vdd, drives EN, T4..T0 and B5..B0 through the logic resistors
-* (parameter rlogic) from the sources ENS, TS4..TS0 and BS5..BS0.
+* Loads of the reference and the sink array, shared by the reference benches.
+* The deck sets vdd, places the reference as Xref, and drives EN, T4..T0 and
+* B5..B0 through the logic resistors (parameter rlogic) from the sources ENS,
+* TS4..TS0 and BS5..BS0.
 
 * reference voltage from a 10 kohm source
 Vref VREFS 0 0.6
@@ -21,7 +22,6 @@ Rb2 BS2 B2 {rlogic}
 Rb1 BS1 B1 {rlogic}
 Rb0 BS0 B0 {rlogic}
 
-Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
 Xsink VDD 0 EN B5 B4 B3 B2 B1 B0 IREF ICASC SINK sink_array
 * stands in for the monitor's IBIAS diode (ten L = 2, W = 1 units, W/L 5):
 * W/L 4 puts the ref's IBIAS copy near the same drain voltage

@@ -19,6 +19,7 @@ Eb2 BS2 0 VDD 0 1
 Eb1 BS1 0 VDD 0 1
 Eb0 BS0 0 VDD 0 1
 
+Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
 .include ref_rig.inc
 
 .control

@@ -7,6 +7,7 @@
 Vdd VDD 0 {vdd}
 Ven ENS 0 {vdd}
 .include ref_codes.inc
+Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
 .include ref_rig.inc
 .include ref_nodeset.inc
 

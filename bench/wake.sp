@@ -7,6 +7,7 @@
 Vdd VDD 0 {vdd}
 Ven ENS 0 PULSE(0 {vdd} 2u 1n 1n 1 2)
 .include ref_codes.inc
+Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
 .include ref_rig.inc
 
 .control

@@ -410,10 +410,8 @@ N 2510 1600 2540 1600 {}
 N 2540 320 2540 960 {}
 N 2540 960 2540 1600 {}
 N 2540 960 2740 960 {}
-N 2740 960 2740 1010 {}
 N 2640 960 2640 1010 {}
 N 2640 1070 2640 1100 {}
-N 2740 1070 2740 1120 {}
 N 2720 -470 2720 -500 {}
 N 2680 -440 2660 -440 {}
 N 2660 -440 2660 -360 {}
@@ -565,7 +563,6 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2310 1940 3 0 {name=MS3[3] hide_texts=true L=0.1
 C {sky130_fd_pr/nfet3_01v8.sym} 2480 340 3 0 {name=MS4[0] hide_texts=true L=0.15 W=1 body=VSS nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2480 1620 3 0 {name=MS4[1] hide_texts=true L=0.15 W=1 body=VSS nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 2640 1040 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {ammeter.sym} 2740 1040 0 0 {name=VLOOP savecurrent=false spice_ignore=0}
 C {sky130_fd_pr/pfet3_01v8.sym} 2700 -440 0 0 {name=MIREF[39:0] L=4 W=4 body=VDD nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {capa.sym} 2720 30 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/pfet3_01v8.sym} 2900 -440 0 0 {name=MICASC[8:0] L=4 W=4 body=VDD nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -728,9 +725,8 @@ C {lab_wire.sym} 2390 320 0 0 {name=l153 sig_type=std_logic lab=S4_0}
 C {lab_wire.sym} 2390 1600 0 0 {name=l154 sig_type=std_logic lab=S4_1}
 C {lab_pin.sym} 2480 360 0 0 {name=l155 sig_type=std_logic lab=TRIMB[4]}
 C {lab_pin.sym} 2480 1640 0 0 {name=l156 sig_type=std_logic lab=TRIM[4]}
-C {lab_wire.sym} 2560 960 0 0 {name=l157 sig_type=std_logic lab=FBT}
+C {lab_pin.sym} 2740 960 0 1 {name=l157 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 2640 1100 3 0 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2740 1120 3 0 {name=l159 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 3120 100 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {enable and trim inverters} -1680 -580 0 0 0.2 0.2 {}
 T {load and tail bias from the string current} -1040 -580 0 0 0.2 0.2 {}
@@ -773,8 +769,6 @@ T {R(T31) = VREF / 1.15 Inom} 1620 2300 0 0 0.2 0.2 {}
 T {binary tap tree on the sense path} 1980 -580 0 0 0.2 0.2 {}
 T {every switch nfet_01v8 1/0.15: no current, size only for leakage} 1740 -340 0 0 0.2 0.2 {}
 T {wire estimate} 2660 1070 0 0 0.2 0.2 {}
-T {0 V loop break for the} 2810 1000 0 0 0.2 0.2 {}
-T {stability testbench} 2810 1015 0 0 0.2 0.2 {}
 T {PMOS copies of the string current} 2620 -580 0 0 0.2 0.2 {}
 T {wire estimate} 2740 50 0 0 0.2 0.2 {}
 T {4x string, L=4 keeps the} 2730 -330 0 0 0.2 0.2 {}

@@ -114,10 +114,44 @@ Master of four units
    is four cascoded units and IREF is 44.44 uA at TRIM = 16.
 
 Loop probe
-   ``ref`` contains a 0 V source in series with the sense path (VLOOP) so
-   that ``ref_loop`` can break the whole loop with Tian's method. It carries
-   no current in operation. It is the one ideal element inside a leaf, and
-   the layout will draw it as a wire.
+   The sense path of ``ref`` is one net, FB, from the last switches of the
+   tap tree (XMS4) and their wire estimate CW2 to the gate of the op-amp
+   input XM2, and the leaf holds no ideal element. The ``ref_loop`` bench
+   breaks the whole loop with Tian's method in a copy of the leaf:
+   ``make netlist`` runs ``scripts/ref_probed.tcl`` on
+   ``build/netlist/ref.spice`` and writes ``ref_probed`` to
+   ``build/netlist/ref_probed.spice``. In the copy the tap side is renamed
+   FBT, XM2's gate stays on FB, and the 0 V source ``VLOOP FBT FB 0`` joins
+   them. The script stops with an error if FB reaches anything else (a port,
+   another node of XM2, a new device), because it can't tell which side of
+   the break such a device belongs to. Only ``ref_loop`` includes the copy.
+   Every other bench and the top level simulate ``ref`` from the library.
+
+   VLOOP used to sit in the leaf. It carried only XM2's gate current, about
+   1 pA, and in the whole-circuit transient that branch could not meet an
+   absolute tolerance below 0.1 nA. The real-time pulse aborted at abstol
+   10 pA and 1 pA with "Timestep too small" at
+   ``v.xdut.xref.vloop#branch`` (``runs/r15_hold_attempts.md``). Moving
+   the probe out removes that branch. The pulse deck still holds its own
+   VCS ammeter, and it was not run at a tighter abstol after the change.
+
+   The copy is the same circuit as the old leaf. ``ref_loop`` printed the
+   same figures before and after the change to every digit (``signoff sim``
+   at each corner, schematic ``ref``, extracted sink array), with pm_deg
+   73.266, 75.507 and 69.989 deg at tt, slow and fast, and 66.726 and
+   72.542 deg at fast with TRIM 0 and 31. At tt the trim bench (with its 30
+   samples), wake and the model's fit moved by under 1e-7 of their figures.
+   Start-up moved by 20 to 40 ps (1.423756 to 1.423776 us at TRIM 16,
+   1.392026 to 1.392066 us at TRIM 31). A scratch run with the reference
+   instance left in the shared rig moved the same, so this comes from the
+   solver no longer carrying VLOOP's branch, not from the benches.
+
+   Note that signoff does not know that ``ref_probed`` is ``ref``. It
+   reports ``ref_loop`` on its configured netlists, and the copy is always
+   made from the schematic netlist, so a drawn ``ref`` would need the
+   script run on its extracted netlist as well. The planted fault
+   ``cascode_bias_single`` quoted the VLOOP line as context, and its patch
+   was regenerated.
 
 Trimmed full scale beyond the trim range with mismatch
    At the slow corner the nominal full scale needs code 29 of 31, and with

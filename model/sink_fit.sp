@@ -7,6 +7,7 @@ Raivel model fit: ref and sink_array, each bit alone, full scale at two sink vol
 Vdd VDD 0 {vdd}
 Ven ENS 0 {vdd}
 .include bench/ref_codes.inc
+Xref VDD 0 EN VREF T4 T3 T2 T1 T0 IREF ICASC IBIAS ref
 .include bench/ref_rig.inc
 .include bench/ref_nodeset.inc
 

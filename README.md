@@ -305,7 +305,7 @@ means that every failing item is listed in `signoff/pending` with its reason.
 | `bench/` | ngspice testbenches, one for each row group |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the Magic Tcl script of the sink array and its PNG script |
-| `scripts/` | the recorder of the long sweeps and the datasheet's plot script |
+| `scripts/` | the recorder of the long sweeps, the datasheet's plot script, and the script that copies `ref` with a loop probe for `ref_loop` (run by `make netlist`) |
 | `sweeps/` | configurations and cases of the runs outside CI (crossings, variations, real time, plots) |
 | `runs/` | records of the long sweeps, with the commands that made them |
 | `tests/` | the project's own tests, cases and planted faults |
