@@ -282,6 +282,7 @@ let qcs_a = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2)
 let droop_a = vcs_release_a - vcs_cross
 let c_window_c = qcs_c / droop_c
 let c_window_a = qcs_a / droop_a
+let tskip_setting = tskip
 let cathodic_strobes = q_cath / q_strobe
 let anodic_strobes = -q_anod / q_strobe - cathodic_strobes
 let budget_skip = -q_skip / q_strobe
@@ -333,7 +334,7 @@ print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
 print i_vcs_peak_ma mim_max_v
 print trip_to_off_cycles strobe_to_off_cycles hold_droop_mv hold_change_mv
-print tskip cathodic_strobes anodic_strobes mv_per_strobe budget_sum budget_skip budget_cs budget_vcs_other
+print tskip_setting cathodic_strobes anodic_strobes mv_per_strobe budget_sum budget_skip budget_cs budget_vcs_other
 print budget_hold budget_lag budget_quantisation budget_stop
 
 * electrode voltage and current for the datasheet's plot (scripts/plots.tcl)

@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] record_runs.tcl]
 set budget_lines {
     budget_cs           "C_S voltage coefficient"
     budget_skip         "TSKIP and the fixed half cycle"
-    budget_vcs_other    "VCS charge besides the electrode"
+    budget_vcs_other    "C_S charge against electrode charge in the windows"
     budget_hold         "held value change"
     budget_lag          "monitor lag, gain and pedestals"
     budget_quantisation "strobe quantisation"
@@ -66,7 +66,7 @@ proc corner_table {corner runs} {
     lappend lines [row "**anodic excess, whole circuit**" [figure $base anodic_strobes] $cathodic $scale]
     lappend lines "" [format "Charge ratio %.4f, residual %+.2f mV (signed), %.3f mV a strobe, %.1f cathodic strobes, TSKIP %d." \
         [figure $base charge_ratio] [figure $base residual_signed_mv] $scale $cathodic \
-        [expr {int([figure $base tskip])}]] ""
+        [expr {int([figure $base tskip_setting])}]] ""
     lappend lines "| Source turned off | Strobes | Percent | mV |" "|---|---|---|---|"
     foreach {with without label} $::budget_differences {
         foreach kind [list $with $without] {
