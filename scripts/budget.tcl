@@ -31,7 +31,8 @@ proc figure {figures name} {
         error "no figure $name"
     }
     set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
+    # Tcl takes nan and inf for doubles
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "figure $name is not a number: $value"
     }
     return $value
