@@ -93,6 +93,23 @@ dict for {corner grouped} $corners {
 }
 check "every case under its own corner and kind (fast_fast_monitor among them)" {$sorted}
 
+set interleaved {}
+foreach kind [lreverse $kinds] {
+    foreach corner {tt fast slow} {
+        dict set interleaved ${corner}_$kind [dict get $named ${corner}_$kind]
+    }
+}
+set regrouped [by_corner $interleaved]
+set same 1
+foreach corner {slow fast tt} {
+    foreach kind $kinds {
+        if {[dict get $regrouped $corner $kind] ne [dict get $corners $corner $kind]} {
+            set same 0
+        }
+    }
+}
+check "the same cases in another order, the same grouping" {$same && [dict size $regrouped] == 3}
+
 foreach bad {tt_fast tt-base slow_base2 tt_ideal vcs55_slow_base} {
     expect_error "case name $bad is refused" {by_corner [dict create $bad {}]}
 }

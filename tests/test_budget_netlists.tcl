@@ -154,7 +154,7 @@ if {[catch {run_script $small_monitor $small_top $small_deck small} message]} {
     check_variants "small copy" $small_monitor $small_top $small_deck small
 }
 
-# each copy below differs from the small one in one line, and must be refused for it
+# each copy below lacks one thing that the script needs, and must be refused for it
 proc expect_refused {label monitor top deck outdir reason} {
     if {[catch {run_script $monitor $top $deck $outdir} message]} {
         check "$label: refused ([lindex [split $message \n] 0])" {[string first $reason $message] >= 0}

@@ -34,15 +34,16 @@ set crossing_figures {budget_cs budget_vcs_other budget_hold budget_lag budget_q
 set own_print "print [join $budget_figures] strobe_to_off_cycles hold_change_mv"
 
 # Two pulses on ideal sources, 100 ns clock rising through 0.9 V at 21 ns
-# past each 100 ns, times in us. Pulse 2: CATH 12.005 to 32.005 at +700 uA
-# (a strobe is 70 pC), TSKIP 2 so the monitor is released at 12.255, SAMPLE
-# falls at 35.105, the anodic release at 41.905, ANOD from 42.005 at -720 uA
-# until $off, the current falling through half at $off + 0.01. VOUT rises at
-# 2 mV a strobe through VHOLD's last value at $cross (never, if $cross is
-# none), VHOLD is 1.0 V and steps by $step_mv at 50, CMP rises at
-# $decision + 0.0025. $volts holds C_S at 12.255, 35.105, 41.905 and $cross;
-# it starts at 5.0 V, is flat from 41.905 to 42.005 and droops at 7.2 mV/us
-# after $cross.
+# past each 100 ns, times in us. Pulse 2: CATH 12.005 to 32.005 with +700 uA
+# from 12.005 until it falls to zero by 32.015 (a strobe is 70 pC), TSKIP 2
+# so the monitor is released at 12.255, SAMPLE falls at 35.105, the anodic
+# release at 41.905, ANOD from 42.005 with -720 uA from 42.015 until $off,
+# then falling to zero in 20 ns. VOUT rises at 2 mV a strobe through
+# VHOLD's last value at $cross (never, if $cross is none), VHOLD is 1.0 V
+# and steps by $step_mv at 50, CMP rises through 0.9 V at $decision +
+# 0.0025. $volts holds C_S at 12.255, 35.105, 41.905 and $cross. C_S starts
+# at 5.0 V, is flat from 41.905 to 42.005 and droops at 7.2 mV/us after
+# $cross.
 proc budget_deck {k volts cross step_mv decision off {extra ""}} {
     lassign $volts v_release_c v_sample v_release_a v_cross
     set hold_end [expr {1.0 + $step_mv / 1000.0}]
@@ -113,7 +114,9 @@ proc expect_identity {label result} {
 # 13828.5 pC from 12.255 to 35.105 (0.138285 V), 14641.2 pC from 41.905 to
 # the crossing at 62.345 (0.146412 V), and 175 pC before the release. VHOLD
 # rises by 2.5 mV, which is 1.25 strobes of VOUT. The strobe at 62.421
-# decides, and the bridge is off at 62.51.
+# decides, and the current falls through 350 uA at 62.5103. The anodic
+# excess is (14760 - 14003.5) / 70 strobes, of which 76 ns of 720 uA go to
+# quantisation and 89 ns (with the fall) to the stop.
 set linear_volts {4.99825 4.859965 4.857965 4.711553}
 set result [budget_figures 0 $linear_volts 62.345 2.5 62.431 62.5]
 expect_figures "linear C_S" $result {
@@ -132,10 +135,9 @@ expect_figures "linear C_S" $result {
 }
 expect_identity "linear C_S" $result
 
-# The same waveforms at -4%/V: C_S holds 13591.143 pC over the cathodic
-# window and 14474.431 pC over the anodic one, so the two windows' mean
-# capacitances differ by 0.57626 nF, and the electrode's charge is 1.0084
-# strobes more in the anodic window than C_S's
+# The same waveforms at -4%/V: C_S gives 13591.143 pC over the cathodic
+# window and 14474.431 pC over the anodic one, 237.357 pC and 166.769 pC
+# less than the electrode, and the windows' capacitances differ by 577.39 pF
 set result [budget_figures -0.04 $linear_volts 62.345 2.5 62.431 62.5]
 expect_figures "C_S at -4%/V" $result {
     anodic_strobes       10.807143 0.005
@@ -151,7 +153,7 @@ expect_identity "C_S at -4%/V" $result
 
 # C_S gives 35 pC more than the electrode in the cathodic window only. VHOLD
 # falls by 1.5 mV, VOUT crosses at 58.637, the strobe at 58.721 decides and
-# the bridge is off at 58.84.
+# the current falls through 350 uA at 58.8403.
 set result [budget_figures 0 {4.99825 4.859615 4.857615 4.7379006} 58.637 -1.5 58.731 58.83]
 expect_figures "more C_S charge, cathodic window" $result {
     anodic_strobes       -26.941429 0.005

@@ -9,8 +9,9 @@ set printing [lines_between $pulse "print residual_mv " "print budget_hold "]
 
 # Each printed name gets a value of its own, from a .csparam where the bench
 # sets it so and from a let otherwise, as the bench's control section does.
-# ngspice prefixes the plot's name (const.x, op1.y) to every vector on a
-# print line that mixes plots, and no reader of the run log takes those.
+# ngspice puts the plot's name before every vector (const.x, op1.y) on a
+# print line that mixes plots, and neither the budget script nor these tests
+# read such lines as figures.
 set names {}
 foreach line [split $printing \n] {
     if {![regexp {^print (.+)$} $line -> list]} {
