@@ -29,7 +29,7 @@ foreach line {
     "### tt"
     "| C_S voltage coefficient | +3.50 | +1.000 | +7.00 |"
     "| TSKIP and the fixed half cycle | -4.00 | -1.143 | -8.00 |"
-    "| VCS charge besides the electrode | +0.25 | +0.071 | +0.50 |"
+    "| C_S charge against electrode charge in the windows | +0.25 | +0.071 | +0.50 |"
     "| held value change | +1.50 | +0.429 | +3.00 |"
     "| monitor lag, gain and pedestals | +4.75 | +1.357 | +9.50 |"
     "| strobe quantisation | +0.60 | +0.171 | +1.20 |"
