@@ -64,17 +64,17 @@ Vclk clk_src 0 pulse(0 {vdd} {20n * scale} 2n 2n {50n * scale - 2n} {100n * scal
 Rclk clk_src clk_pad 50
 
 * SoC controls: reset released after 5 cycles, FIRE after 20 and, 50 cycles
-* after the first short has ended, again (68 us scaled). A reset pulse at
+* after the first short has ended, again (46 us scaled). A reset pulse at
 * t_reset and a third FIRE at t_refire (after the second FIRE) serve the
 * variations; by default both come after the run.
 * The first pulse only sets up the state that the second one meets (the
 * comparator latch left high by a trip, C_S recharged, the electrode shorted),
-* so its cathodic phase is tcath1 = 100 cycles; the judged second pulse runs
-* TCATH = 350. That saves 500 of the 2,320 clock periods that two full pulses
-* took.
-.param tcath1=100 tcath2=350
-.param t_fire1={20 * tclk} t_fire2={t_fire1 + (twake + 2 * tcath1 + 260) * tclk}
-.param t_stop={t_fire2 + (twake + 940) * tclk}
+* so it runs TCATH = tcath1 = 40 cycles after half the wake-up wait; the
+* judged second pulse runs TCATH = 350. The run ends 40 cycles into the
+* second short, which leaves room for the edge current window after it.
+.param tcath1=40 tcath2=350 twake1={floor(twake / 2)}
+.param t_fire1={20 * tclk} t_fire2={t_fire1 + (twake1 + 2 * tcath1 + 260) * tclk}
+.param t_stop={t_fire2 + (twake + 2 * tcath2 + 150) * tclk}
 .csparam t_stop={t_stop}
 .param t_reset=1 t_refire=1
 Vrst rst_src 0 pwl(0 0 {5 * tclk} 0 {5 * tclk + 2n} {vdd} {t_reset} {vdd} {t_reset+2n} 0
@@ -85,9 +85,9 @@ Vfire fire_src 0 pwl(0 0 {t_fire1} 0 {t_fire1 + 2n} {vdd} {t_fire1 + 10 * tclk} 
 + {t_refire} 0 {t_refire+2n} {vdd} {t_refire + 10 * tclk} {vdd} {t_refire + 10 * tclk + 2n} 0)
 Rfire fire_src fire_pad 100
 
-* settings: CODE from the parameter code (63 by default), TWAKE 200 cycles
-* scaled and 20 in real time, TCATH tcath1 for the first FIRE and tcath2 from
-* 20 cycles after it (the sequencer latches TCATH at FIRE)
+* settings: CODE from the parameter code (63 by default); TWAKE (200 cycles
+* scaled, 20 in real time), TCATH and TSKIP take their first pulse's values
+* until 20 cycles after the first FIRE, which latches them
 .param code=63
 * logic levels; the rig (macro.inc) sets TRIM from them too
 Vhi hi 0 {vdd}
@@ -110,14 +110,14 @@ Vcode3 c3 0 {tbit(code, 3)}
 Vcode2 c2 0 {tbit(code, 2)}
 Vcode1 c1 0 {tbit(code, 1)}
 Vcode0 c0 0 {tbit(code, 0)}
-Vwake7 w7 0 {tbit(twake, 7)}
-Vwake6 w6 0 {tbit(twake, 6)}
-Vwake5 w5 0 {tbit(twake, 5)}
-Vwake4 w4 0 {tbit(twake, 4)}
-Vwake3 w3 0 {tbit(twake, 3)}
-Vwake2 w2 0 {tbit(twake, 2)}
-Vwake1 w1 0 {tbit(twake, 1)}
-Vwake0 w0 0 {tbit(twake, 0)}
+Vwake7 w7 0 pwl(0 {tbit(twake1, 7)} {t_tcath} {tbit(twake1, 7)} {t_tcath + 2n} {tbit(twake, 7)})
+Vwake6 w6 0 pwl(0 {tbit(twake1, 6)} {t_tcath} {tbit(twake1, 6)} {t_tcath + 2n} {tbit(twake, 6)})
+Vwake5 w5 0 pwl(0 {tbit(twake1, 5)} {t_tcath} {tbit(twake1, 5)} {t_tcath + 2n} {tbit(twake, 5)})
+Vwake4 w4 0 pwl(0 {tbit(twake1, 4)} {t_tcath} {tbit(twake1, 4)} {t_tcath + 2n} {tbit(twake, 4)})
+Vwake3 w3 0 pwl(0 {tbit(twake1, 3)} {t_tcath} {tbit(twake1, 3)} {t_tcath + 2n} {tbit(twake, 3)})
+Vwake2 w2 0 pwl(0 {tbit(twake1, 2)} {t_tcath} {tbit(twake1, 2)} {t_tcath + 2n} {tbit(twake, 2)})
+Vwake1 w1 0 pwl(0 {tbit(twake1, 1)} {t_tcath} {tbit(twake1, 1)} {t_tcath + 2n} {tbit(twake, 1)})
+Vwake0 w0 0 pwl(0 {tbit(twake1, 0)} {t_tcath} {tbit(twake1, 0)} {t_tcath + 2n} {tbit(twake, 0)})
 
 * TSKIP as the datasheet sets it for C_S's coefficient,
 * round(|k| x 11.1 uA x T_CLK / C_S x CODE x TCATH^2), for each pulse
@@ -222,19 +222,43 @@ meas tran vhold_end find v(xdut.vhold) at=$&t_hold_end
 * anodic excess exactly into the lines below.
 meas tran t_release_c when v(mon_rst)=$&vth td=$&t_c2 fall=1
 meas tran t_release_a when v(mon_rst)=$&vth td=$&t_sample_off fall=1
-meas tran t_cross when v(xdut.vout)=v(xdut.vhold) td=$&t_release_a rise=1
 meas tran q_skip integ i_el from=$&t_c2 to=$&t_release_c
 meas tran q_window_c integ i_el from=$&t_release_c to=$&t_sample_off
-meas tran q_window_a integ i_el from=$&t_release_a to=$&t_cross
 meas tran q_to_strobe integ i_el from=$&t_a2 to=$&t_strobe
-meas tran q_to_cross integ i_el from=$&t_a2 to=$&t_cross
 meas tran vcs_release_c find v(cs) at=$&t_release_c
 meas tran vcs_sample find v(cs) at=$&t_sample_off
 meas tran vcs_release_a find v(cs) at=$&t_release_a
-meas tran vcs_cross find v(cs) at=$&t_cross
-let t_slope = t_cross - 20 * tclk
-meas tran vout_cross find v(xdut.vout) at=$&t_cross
-meas tran vout_before find v(xdut.vout) at=$&t_slope
+
+* VOUT's crossing of VHOLD, interpolated from their gap at the two quiet
+* instants (0.7 cycle after a strobe) before the deciding strobe. A strobe
+* kicks both nodes for a few ns, and a kick near the crossing can carry VOUT
+* across VHOLD and back, so the waveforms' own crossing is not used.
+let t_quiet1 = t_strobe - 0.3 * tclk
+let t_quiet0 = t_quiet1 - tclk
+let t_quiet20 = t_quiet1 - 20 * tclk
+meas tran vout_quiet1 find v(xdut.vout) at=$&t_quiet1
+meas tran vhold_quiet1 find v(xdut.vhold) at=$&t_quiet1
+meas tran vout_quiet0 find v(xdut.vout) at=$&t_quiet0
+meas tran vhold_quiet0 find v(xdut.vhold) at=$&t_quiet0
+meas tran vout_quiet20 find v(xdut.vout) at=$&t_quiet20
+let gap1 = vout_quiet1 - vhold_quiet1
+let gap0 = vout_quiet0 - vhold_quiet0
+let crossing_found = 0
+if gap1 > gap0
+  let t_cross = t_quiet1 - gap1 / (gap1 - gap0) * tclk
+  if t_cross > t_quiet0 - tclk
+    if t_cross < t_strobe + tclk
+      let crossing_found = 1
+    end
+  end
+end
+if crossing_found
+  meas tran q_window_a integ i_el from=$&t_release_a to=$&t_cross
+  meas tran q_to_cross integ i_el from=$&t_a2 to=$&t_cross
+  meas tran vcs_cross find v(cs) at=$&t_cross
+else
+  echo "pulse: VOUT does not cross VHOLD within a cycle of the deciding strobe, no budget"
+end
 
 * VCS current around each edge of the second pulse
 let w0 = t_o2 - tclk
@@ -272,30 +296,34 @@ let strobe_to_off_cycles = (t_bridge_off - t_strobe) / tclk
 
 * budget lines; C_S's charge Q(V) = C0 (x + k x^2 / 2), x = V - 4.5 V
 let q_strobe = i_cath * tclk
-let x1 = vcs_release_c - 4.5
-let x2 = vcs_sample - 4.5
-let qcs_c = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
-let droop_c = vcs_release_c - vcs_sample
-let x1 = vcs_release_a - 4.5
-let x2 = vcs_cross - 4.5
-let qcs_a = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
-let droop_a = vcs_release_a - vcs_cross
-let c_window_c = qcs_c / droop_c
-let c_window_a = qcs_a / droop_a
 let tskip_setting = tskip
 let cathodic_strobes = q_cath / q_strobe
 let anodic_strobes = -q_anod / q_strobe - cathodic_strobes
-let budget_skip = -q_skip / q_strobe
-let budget_cs = (c_window_a - c_window_c) * droop_c / q_strobe
-let budget_vcs_other = ((qcs_c - q_window_c) - (qcs_a + q_window_a)) / q_strobe
-let budget_droop = c_window_a * (droop_a - droop_c) / q_strobe
-let vout_per_strobe = (vout_cross - vout_before) / 20
-let budget_hold = hold_change_mv / 1000 / vout_per_strobe
-let budget_lag = budget_droop - budget_hold
-let budget_quantisation = (q_to_cross - q_to_strobe) / q_strobe
-let budget_stop = (q_to_strobe - q_anod) / q_strobe
-let budget_sum = budget_skip + budget_cs + budget_vcs_other + budget_droop + budget_quantisation + budget_stop
 let mv_per_strobe = q_strobe / cdl_farad * 1000
+let budget_skip = -q_skip / q_strobe
+let budget_stop = (q_to_strobe - q_anod) / q_strobe
+if crossing_found
+  let x1 = vcs_release_c - 4.5
+  let x2 = vcs_sample - 4.5
+  let qcs_c = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
+  let droop_c = vcs_release_c - vcs_sample
+  let x1 = vcs_release_a - 4.5
+  let x2 = vcs_cross - 4.5
+  let qcs_a = cs_nominal * ((x1 - x2) + 0.5 * cs_coefficient * (x1 * x1 - x2 * x2))
+  let droop_a = vcs_release_a - vcs_cross
+  let c_window_c = qcs_c / droop_c
+  let c_window_a = qcs_a / droop_a
+  let budget_cs = (c_window_a - c_window_c) * droop_c / q_strobe
+  let budget_vcs_other = ((qcs_c - q_window_c) - (qcs_a + q_window_a)) / q_strobe
+  let budget_droop = c_window_a * (droop_a - droop_c) / q_strobe
+  let vout_per_strobe = (vout_quiet1 - vout_quiet20) / 20
+  let budget_hold = hold_change_mv / 1000 / vout_per_strobe
+  let budget_lag = budget_droop - budget_hold
+  let budget_quantisation = (q_to_cross - q_to_strobe) / q_strobe
+  let budget_sum = budget_skip + budget_cs + budget_vcs_other + budget_droop + budget_quantisation + budget_stop
+end
+
+* peak VCS current at the edges
 let i_vcs_peak = ip_open
 if ip_cath_on > i_vcs_peak
   let i_vcs_peak = ip_cath_on
@@ -334,8 +362,10 @@ print residual_mv residual_signed_mv residual_first_mv vdl_gap_mv
 print i_cath_ua charge_ratio t_cath_us t_anod_us timeout
 print i_vcs_peak_ma mim_max_v
 print trip_to_off_cycles strobe_to_off_cycles hold_droop_mv hold_change_mv
-print tskip_setting cathodic_strobes anodic_strobes mv_per_strobe budget_sum budget_skip budget_cs budget_vcs_other
-print budget_hold budget_lag budget_quantisation budget_stop
+print tskip_setting cathodic_strobes anodic_strobes mv_per_strobe budget_skip budget_stop
+if crossing_found
+  print budget_sum budget_cs budget_vcs_other budget_hold budget_lag budget_quantisation
+end
 
 * electrode voltage and current for the datasheet's plot (scripts/plots.tcl)
 set wr_singlescale

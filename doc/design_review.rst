@@ -361,3 +361,75 @@ row of ``signoff/raivel.toml`` or a recorded run.
      - ``monitor_rails`` ramps and collapses the rails in every order from
        0 V: row ``monitor_cin_stress_rails`` at slow and fast with VDD at
        1.62 V and VCSS at 5.5 V.
+
+Review of the second landing
+----------------------------
+
+The second landing was read at the level of its netlists, benches, run
+records and design notes, with a clean-clone CI run and five pulse cases of
+its own. Its charge ratio of 1.017 to 1.023 had no budget, and the runs it
+covered were older than the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The charge ratio (1.017 to 1.023) has no budget. Worked out from the
+       netlists it is C_S's coefficient (about 1%), a fixed one-cycle stop
+       latency plus rounding (1 to 2 strobes), the monitor's lag (0.35
+       strobe) and the held value's change (0.7 to 2.8 strobes, the
+       solver's error on the floating hold node).
+     - serious
+     - The pulse bench splits the anodic excess into lines by the windows
+       that the monitor measures, and ``make budget`` turns one source off
+       at a time. The comparator's decision drops ANOD within its strobe's
+       cycle, TSKIP corrects C_S's coefficient, and the pulse deck runs at
+       tolerances where the held value has converged.
+     - ``runs/budget.md``; the converged pulse against the CI deck in
+       ``runs/converged.md``; rows ``charge_balance`` (0.995 to 1.005) and
+       ``stop_within_strobe`` (0.2 cycles) at every corner.
+   * - D2
+     - TOUT and EARLY_TRIP fire on good parts at low CODE times TCATH, where
+       the held signal (about 22 uV times CODE times TCATH) is comparable
+       with the offset.
+     - serious
+     - Not fixed yet.
+     - Pending (``review_d2_flags``).
+   * - D3
+     - Nothing limits the pulse rate, and a stopped clock leaves the bridge
+       on.
+     - serious
+     - Not fixed yet.
+     - Pending (``review_d3_pacing`` and ``review_r14_clock_loss``).
+   * - D4
+     - ``runs/crossings.md`` held an older circuit, at which the fast corner
+       at 1.62 V read a goal figure of 25.2 and 25.6 mV.
+     - serious
+     - The crossings and the variations run again on the circuit as it is,
+       and the README names the commit of each record.
+     - ``runs/crossings.md`` and ``runs/variations.md``.
+   * - D5
+     - CMP rises for about 3 ns at some strobes whose decision is low, which
+       a faster stop path would act on.
+     - minor
+     - The output latch sets and resets only once the StrongARM's outputs
+       have split.
+     - ``comparator`` counts CMP pulses shorter than half a strobe over
+       low and high decisions at 1 and 10 MHz: row
+       ``comparator_glitches`` at every corner.
+   * - D6
+     - A small-case class-II C_S at -12%/V reads 25.15 mV and a charge ratio
+       of 1.051.
+     - minor
+     - TSKIP leaves the first cycles of the cathodic phase out of the held
+       droop, set by the SoC from C_S's DC-bias curve, CODE and TCATH
+       (datasheet).
+     - The pulse at -12%/V with the datasheet's setting in
+       ``runs/variations.md`` (case ``cs_minus_12``); the model's test of
+       the formula (``tests/test_model_pulse.tcl``).

@@ -14,10 +14,10 @@ proc measuring_lines {text} {
         [lines_between $text "meas tran t_c1 " "meas tran t_s2 "] \
         [lines_between $text "let t_end2 = " "let t_end2 = "] \
         [lines_between $text "meas tran i_cath " "meas tran q_anod "] \
-        [lines_between $text "* decision to bridge off, in clock cycles" "meas tran vout_before "] \
+        [lines_between $text "* decision to bridge off, in clock cycles" "* VCS current around each edge"] \
         [lines_between $text "let trip_to_off_cycles = " "let strobe_to_off_cycles = "] \
-        [lines_between $text "* budget lines" "let mv_per_strobe = "] \
-        [lines_between $text "print trip_to_off_cycles " "print budget_hold "]] \n]
+        [lines_between $text "* budget lines" "* peak VCS current at the edges"] \
+        [lines_between $text "print trip_to_off_cycles " "print tskip_setting "]] \n]
 }
 set measuring [measuring_lines $pulse]
 
@@ -135,6 +135,29 @@ expect_figures "linear C_S" $result {
 }
 expect_identity "linear C_S" $result
 
+# The same with a 20 mV kick on VOUT that carries it across VHOLD for 5 ns
+# at 62.325, between the quiet instants 62.291 and 62.391: the crossing is
+# still the interpolated one at 62.345
+set kicked [budget_deck 0 $linear_volts 62.345 2.5 62.431 62.5 $own_print]
+regexp {Vout vout 0 pwl\(([^)]*)\)} $kicked -> points
+set kick_points {}
+set inserted 0
+foreach {time value} $points {
+    if {!$inserted && [string trimright $time u] > 62.325} {
+        set base [expr {$value - 0.02 * ([string trimright $time u] - 62.3225)}]
+        lappend kick_points 62.3225u $base 62.3235u [expr {$base + 0.02}] 62.3275u [expr {$base + 0.02}] \
+            62.3285u [expr {$base + 0.02 * 0.006}]
+        set inserted 1
+    }
+    lappend kick_points $time $value
+}
+set kicked [string map [list "pwl($points)" "pwl($kick_points)"] $kicked]
+set result [figures $kicked]
+expect_figures "kick across VHOLD before the crossing" $result {
+    budget_lag           10.36     0.005
+    budget_quantisation  0.781714  0.005
+}
+
 # The same waveforms at -4%/V: C_S gives 13591.143 pC over the cathodic
 # window and 14474.431 pC over the anodic one, 237.357 pC and 166.769 pC
 # less than the electrode, and the windows' capacitances differ by 577.39 pF
@@ -188,7 +211,7 @@ expect_no_figure "VOUT never reaches VHOLD" \
     [budget_deck 0 $linear_volts none 0 62.431 62.5 $own_print] $crossing_figures
 
 # without the crossing's meas line the figures that need it must not appear
-set measuring [measuring_lines [string map {"meas tran t_cross " "* t_cross "} $pulse]]
+set measuring [measuring_lines [string map {"  let t_cross = " "*  let t_cross = "} $pulse]]
 expect_no_figure "deck without the t_cross line" \
     [budget_deck 0 $linear_volts 62.345 2.5 62.431 62.5 $own_print] $crossing_figures
 

@@ -5,19 +5,26 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib.tcl]
 
 set pulse [deck_test pulse_print pulse.sp]
-set printing [lines_between $pulse "print residual_mv " "print budget_hold "]
+set printing [lines_between $pulse "print residual_mv " "  print budget_sum "]
 
 # Each printed name gets a value of its own, from a .csparam where the bench
 # sets it so and from a let otherwise, as the bench's control section does.
 # ngspice puts the plot's name before every vector (const.x, op1.y) on a
 # print line that mixes plots, and neither the budget script nor these tests
 # read such lines as figures.
+# the budget's own print line stands in an if block of its own
 set names {}
+set prints {}
 foreach line [split $printing \n] {
+    set line [string trim $line]
+    if {$line eq "if crossing_found"} {
+        continue
+    }
     if {![regexp {^print (.+)$} $line -> list]} {
         error "not a print line: $line"
     }
     lappend names {*}$list
+    lappend prints $line
 }
 set params ""
 set lets ""
@@ -39,7 +46,7 @@ V1 a 0 1
 .control
 set num_threads=1
 op
-$lets$printing
+$lets[join $prints \n]
 .endc
 .end"]
 
