@@ -138,3 +138,11 @@ budget: all
 	tclsh scripts/budget_netlists.tcl build/netlist/monitor.spice spice/raivel.spice bench/pulse.sp build/budget
 	@mkdir -p runs
 	tclsh scripts/budget.tcl sweeps/budget.cases runs/budget.md $(JOBS)
+
+# The pulse at typical at converged tolerances against the CI deck, recorded
+# in runs/converged.md (several hours)
+.PHONY: converged
+converged: all
+	tclsh scripts/converged_deck.tcl bench/pulse.sp build/converged/pulse_converged.sp
+	@mkdir -p runs
+	tclsh scripts/record_runs.tcl sweeps/converged.cases runs/converged.md 2
