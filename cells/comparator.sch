@@ -82,15 +82,16 @@ C {sky130_fd_pr/pfet_01v8.sym} -440 -100 0 0 {name=MPREX1 L=0.15 W=0.42 nf=1 ad=
 C {lab_pin.sym} -460 -100 0 0 {name=l29 lab=STROBE}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -100 0 1 {name=MPREX2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -100 0 1 {name=l30 lab=STROBE}
-T {set and reset} 660 -390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -300 0 0 {name=MSETP L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak, long for leakage} 640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MSETN L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {strong, keeps the threshold low} 640 270 0 0 0.2 0.2 {}
+T {set and reset} 960 -390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -300 0 0 {name=MSETP L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {sources on the opposite outputs: SET rises only once OUTP stands} 960 -350 0 0 0.2 0.2 {}
+T {a PMOS threshold above OUTM, so outputs falling together move} 960 -330 0 0 0.2 0.2 {}
+T {neither SET nor RESET. L 0.35 for leakage} 960 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MSETN L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l31 lab=OUTM}
 C {lab_wire.sym} 740 -60 3 0 {name=l32 lab=SET}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -300 0 0 {name=MRSTP L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MRSTN L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -300 0 0 {name=MRSTP L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MRSTN L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 0 0 0 {name=l33 lab=OUTP}
 C {lab_wire.sym} 900 -60 3 0 {name=l34 lab=RESET}
 T {self-timed reset: ARM falls on a decision, CLK low rearms} -1740 550 0 0 0.3 0.3 {}
@@ -263,13 +264,17 @@ N -420 -60 -140 -60 {lab=XP}
 N 420 -130 420 -420 {lab=VDD}
 N 420 -70 420 -60 {lab=XN}
 N 420 -60 140 -60 {lab=XN}
-N 740 -330 740 -420 {lab=VDD}
+N 740 -330 740 -360 {lab=OUTP}
+N 740 -360 840 -360 {lab=OUTP}
+N 840 -360 840 -300 {lab=OUTP}
 N 740 230 740 340 {lab=VSS}
 N 700 -300 680 -300 {lab=OUTM}
 N 680 -300 680 200 {lab=OUTM}
 N 680 200 700 200 {lab=OUTM}
 N 740 -270 740 170 {lab=SET}
-N 900 -330 900 -420 {lab=VDD}
+N 900 -330 900 -380 {lab=OUTM}
+N 900 -380 680 -380 {lab=OUTM}
+N 680 -380 680 -300 {lab=OUTM}
 N 900 230 900 340 {lab=VSS}
 N 860 -300 840 -300 {lab=OUTP}
 N 840 -300 840 200 {lab=OUTP}
@@ -337,10 +342,10 @@ C {lab_pin.sym} -1360 1450 0 1 {name=l205 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 620 80 0 0 {name=MPRET L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 80 0 0 {name=l206 lab=STROBE}
 C {lab_pin.sym} 640 80 0 1 {name=l207 lab=VDD}
-T {TAIL precharge: between strobes the pair is off with} 670 60 0 0 0.2 0.2 {}
-T {every terminal at a fixed voltage, so the charge that it holds} 670 80 0 0 0.2 0.2 {}
-T {on VHOLD does not follow VOUT (design note on the hold). Minimum} 670 100 0 0 0.2 0.2 {}
-T {width lifts TAIL to VDD within about 1 ns of the strobe's end} 670 120 0 0 0.2 0.2 {}
-T {(a scratch hold-bench run, fast); more would only load TAIL} 670 140 0 0 0.2 0.2 {}
+T {TAIL precharge: between strobes the pair is off with} 960 60 0 0 0.2 0.2 {}
+T {every terminal at a fixed voltage, so the charge that it holds} 960 80 0 0 0.2 0.2 {}
+T {on VHOLD does not follow VOUT (design note on the hold). Minimum} 960 100 0 0 0.2 0.2 {}
+T {width lifts TAIL to VDD within about 1 ns of the strobe's end} 960 120 0 0 0.2 0.2 {}
+T {(a scratch hold-bench run, fast); more would only load TAIL} 960 140 0 0 0.2 0.2 {}
 N 640 50 640 -420 {lab=VDD}
 N 640 110 140 110 {lab=TAIL}

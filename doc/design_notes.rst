@@ -312,6 +312,61 @@ SR latch inverters skewed the wrong way
    weak, long PMOS, so only the side that has decided crosses the
    threshold.
 
+CMP pulses from the solver
+   In the real-time pulse CMP rose for about 3 ns at some strobes whose
+   decision was low (note "The deciding CMP edge in real time"), and a
+   bridge gated by CMP itself would end the anodic phase there. The
+   comparator bench (``bench/comparator.sp``) strobes the comparator alone,
+   with the monitor's output impedance on INP, a sampled 2 pF hold node on
+   INN and a sequencer input on CMP, over 16 input windows at 10 MHz and
+   1 MHz. With steps of up to half a strobe period, which the whole-circuit
+   deck takes (its print step sets its largest step), the bench read 6
+   pulses at tt, none at slow and 1 at fast on the comparator of commit
+   63752a1, all at 1 MHz. In each one the output latch jumped to its other
+   state (set in a low window, reset in a high one) within the 0.3 to 0.4 ns
+   step after the clock source's edge began, while SET and RESET sat at 0 V
+   and OUTM and OUTP at VDD. The strobe's own decision restored it 3 to 5 ns
+   later. With steps capped at a twentieth of a period the same bench reads
+   no pulse at any corner. A ramp deck at the whole-circuit tolerances
+   (reltol 2e-4, abstol 0.1 nA, KLU, steps up to 500 ns at 1 MHz) flipped
+   the latch with VOUT 0.36 to 0.41 V below VHOLD, within the range of the
+   real-time pulses, and a 10 ns step limit in the same deck removed the
+   flips. The pulses come from the solver, like the latch flips in the note
+   on the breakpoint-free clock.
+
+   The outputs falling together did not reach the set and reset inverters.
+   In 1 MHz ramp decks through the trip point (10 ns step limit) the losing
+   output fell to no less than 1.15 V at tt and 0.96 V at slow with 0.2 mV
+   at the inputs, against inverter thresholds of 0.67 and 0.63 V (DC
+   sweeps). It falls further as the input nears the trip point, so a
+   metastable decision could still move both. The set and reset PMOS now
+   take their current from the opposite output instead of VDD (MSETP's
+   source on OUTP, MRSTP's on OUTM). SET can then rise only when OUTP stands
+   a PMOS threshold above OUTM, whatever level the two reach together, and
+   the skew of the note above is no longer needed, so both devices of each
+   inverter are 0.84 um wide (the PMOS at L 0.35 for leakage). The decision
+   time at 4 mV went from 10.11 to 9.54 ns at tt, from 14.68 to 14.21 ns at
+   slow and from 7.88 to 7.28 ns at fast, and the bench reads no pulse and
+   no wrong window at any corner (comparator runs of 2026-12-22, schematic).
+   The other figures of the block stay where they were. The offset bench's
+   3-sigma band is -5.9 to +5.8 mV at tt, -5.8 to +6.5 mV at slow and -5.5
+   to +6.2 mV at fast, with a systematic error of +0.45, -0.11 and -0.11 mV.
+   The power-down current of monitor and comparator is 5.2 nA at fast, and
+   the hold bench reads a change of 0.005 mV in the held value at fast
+   (offset, monitor and hold runs of 2026-12-22, schematic).
+
+   The new stage does not stop the solver's flips. With steps of half a
+   period the bench reads 6, 0 and 5 pulses at tt, slow and fast. Two other
+   stages were tried in scratch runs and not kept. Detectors of the opposite
+   output above a high threshold (an LVT inverter, W 1 L 1 against
+   W 0.42 L 4, gating a NOR) loaded OUTM and OUTP and added 5.6 ns at tt and
+   7.4 ns at slow. Wire estimates of 5 fF on Q and QB, with the new stage,
+   still left one flip at fast in an earlier version of the bench and three
+   each at tt and slow in the ramp deck at the whole-circuit tolerances. A
+   deck that reads CMP edges, such as one with the bridge gated by CMP, must
+   therefore cap its step around the clock edges as the comparator bench
+   does. What that costs the whole-circuit deck was not measured.
+
 Early anodic stop in the whole circuit
    The first whole-circuit runs at typical (``pulse`` bench, signoff sim) stopped the anodic phase after
    27 to 29 us of the expected 35 us (charge ratio 0.76 to 0.80, residual
@@ -474,14 +529,13 @@ The deciding CMP edge in real time
    rise after the anodic phase began, and in real time CMP rises for about
    3 ns at some strobes whose decision is low (23 of 357 at typical and 11
    of 356 at fast before the deciding one, with VOUT 0.25 to 0.47 V below
-   VHOLD, from the waveforms of the run in ``runs/realtime.md``). The comparator's SR latch drives CMP from QB, so a partial SET
-   pulse while the StrongARM's outputs both fall at the start of an
-   evaluation reaches CMP before the latch regenerates. The sequencer reads
-   CMP only on the falling edge, half a cycle later, so it ignores them. The
-   bench now takes the last CMP rise, which is the decision that ends the
-   phase, and reads 1.00 cycles in real time at typical and fast
-   (``runs/realtime.md``). A block that used CMP without the clock would
-   see the pulses.
+   VHOLD, from the waveforms of the run in ``runs/realtime.md``). They come
+   from the solver, not from the circuit (note "CMP pulses from the
+   solver"). The sequencer reads CMP only on the falling edge, half a cycle
+   later, so it ignores them. The bench now takes the last CMP rise, which
+   is the decision that ends the phase, and reads 1.00 cycles in real time
+   at typical and fast (``runs/realtime.md``). A block that used CMP
+   without the clock would see the pulses in that deck.
 
 Held value in the real-time hold
    The real-time pulse read a rise of 2.5 mV at typical and 2.3 mV at fast

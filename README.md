@@ -188,7 +188,7 @@ Longer sweeps, outside CI, with the commit and command of each case
 | Sink array | `sink_array` | 63 cascoded g5v0d10v5 units in binary groups, a master of four units and 16 dummies. A bit switches its group's cascode gates. Drawn in Magic (`layout/sink_array.tcl`), and every bench simulates its extracted netlist |
 | H-bridge | `hbridge`, `level_shifter` | PA, PB, NA, NB g5v0d10v5 switches with VCS level shifters, SA and SB short switches. SHORT is gated by CATH and ANOD, and either NMOS bridge gate holds the short off. Each shifter's default, fed from SINK, turns its switches off when VDD is lost |
 | Monitor | `monitor` | Folded-cascode capacitive-feedback amplifier with an LVT pair, gain 2 from VCSS through two 4 pF MiM capacitors in series, with reset, sample switch and C_H |
-| Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV, and its TAIL is precharged to VDD with the pair's drains, so between strobes the pair holds a fixed charge on VHOLD |
+| Comparator | `comparator` | StrongARM latch sized for offset and an SR latch, strobed by CLK while CMP_EN is high. The set and reset inverters draw from the opposite output, so the SR latch moves only once the outputs have split. It returns to precharge a few ns after each decision, which keeps its kickback near 1 mV, and its TAIL is precharged to VDD with the pair's drains, so between strobes the pair holds a fixed charge on VHOLD |
 | Sequencer | `raivel_seq` | Wake, cathodic phase, sample, anodic phase to the comparator's trip, short. TOUT flags an anodic phase ended by the timeout, EARLY_TRIP one ended before half of TCATH (a dead monitor or an open sense line) |
 
 The analog top level `raivel` in `spice/raivel.spice` wires the leaves with
