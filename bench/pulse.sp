@@ -1,19 +1,22 @@
 * Raivel whole circuit, two biphasic pulses at full scale, the second judged
 
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
-* needs reltol 2e-4 and trtol 7: at 5e-4, or with trtol 12, Newton settles its
-* latch the wrong way round even with 480 mV at its inputs. abstol is 0.1 nA:
-* at 1 pA the branch current of a 0 V source on a gate-only path (the ref's
-* loop probe, the VCS ammeter) never met the tolerance after an edge in the
-* interphase, and the step collapsed. Every current this deck judges is above
-* 1 uA.
-.option xtrtol=7 reltol=2e-4 abstol=1e-10 klu
+* needs trtol 7 and a reltol of 2e-4 or less: at 5e-4, or with trtol 12,
+* Newton settles its latch the wrong way round even with 480 mV at its
+* inputs. The floating hold node keeps its charge only to within the Newton
+* tolerance on the gate currents of each strobe, and at 2e-4 the held value
+* drifted 3.9 mV over the hold (2.9 strobes of anodic charge), so the deck
+* runs at 2e-5. abstol is 1 pA, which the VCS current read across its bond
+* wire and a ref without its loop probe allow.
+.option xtrtol=7 reltol=2e-5 abstol=1e-12 klu
 
 * supplies, logic on its own rail
 Vdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 0.5
 Cvdd vdd 0 100n
-Vdig vdig 0 {vdd}
+Vdig vdig_src 0 {vdd}
+Rdig vdig_src vdig 0.5
+Cdig vdig 0 100n
 
 * storage capacitor with the voltage coefficient that the datasheet allows:
 * C(V) = C0 (1 + k (V - 4.5 V)), k = -4%/V, as C0 and the charge of its
