@@ -86,7 +86,7 @@ layout-png: build/layout/sink_array.gds
 CROSSING_CORNERS := slow_vcs55:5.5 fast_162_vcs45:4.5 fast_162_vcs55:5.5 ss_rc_low:4.5 ff_rc_high:5.5
 # longest first, so that the five pulse runs start together
 CROSSING_BENCHES := pulse ref_loop trim wake startup compliance dnl hbridge hbridge_rail \
-                    monitor monitor_loop offset pd active
+                    monitor monitor_loop offset pd active comparator
 
 .PHONY: variations crossings realtime flow
 # runs side by side, one ngspice thread each

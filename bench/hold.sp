@@ -60,8 +60,8 @@ tran 5n 860u 340u 200n
 
 * the held value at quiet instants, 0.7 us after a strobe or an edge: after
 * the sample opens, and before the strobe that follows VOUT's crossing of
-* VHOLD (the decision). CMP itself is not used: at large differential inputs
-* it can show a 3 ns pulse that the sequencer never reads.
+* VHOLD (the decision). CMP itself is not used: at this deck's steps the
+* solver can flip the output latch for a few ns after a strobe (design notes).
 meas tran vhold_sample find v(vhold) at=383.7u
 meas tran t_cross when v(vout)=v(vhold) td=453u cross=1
 meas tran t_strobe when v(clk)=0.9 rise=last from=389u to=t_cross
