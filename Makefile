@@ -139,10 +139,13 @@ budget: all
 	@mkdir -p runs
 	tclsh scripts/budget.tcl sweeps/budget.cases runs/budget.md $(JOBS)
 
-# The pulse at typical at converged tolerances against the CI deck, recorded
+# The pulse at typical at two tighter settings against the CI deck, recorded
 # in runs/converged.md (several hours)
+CONVERGED := reltol=1e-6 abstol=1e-12 chgtol=1e-17 vntol=1e-9
+TIGHTER   := reltol=2e-5 abstol=1e-12 vntol=1e-9
 .PHONY: converged
 converged: all
-	tclsh scripts/converged_deck.tcl bench/pulse.sp build/converged/pulse_converged.sp
+	tclsh scripts/converged_deck.tcl bench/pulse.sp build/converged/pulse_converged.sp "$(CONVERGED)"
+	tclsh scripts/converged_deck.tcl bench/pulse.sp build/converged/pulse_tighter.sp "$(TIGHTER)"
 	@mkdir -p runs
-	tclsh scripts/record_runs.tcl sweeps/converged.cases runs/converged.md 2
+	tclsh scripts/record_runs.tcl sweeps/converged.cases runs/converged.md 3

@@ -3,12 +3,12 @@
 * XSPICE devices would cut trtol to 1 and double the run time. The StrongARM
 * needs trtol 7 and a reltol of 2e-4 or less: at 5e-4, or with trtol 12,
 * Newton settles its latch the wrong way round even with 480 mV at its
-* inputs. The floating hold node keeps its charge only to within the Newton
-* tolerance on the gate currents of each strobe, and at 2e-4 the held value
-* drifted 3.9 mV over the hold (2.9 strobes of anodic charge), so the deck
-* runs at 2e-5. abstol is 1 pA, which the VCS current read across its bond
-* wire and a ref without its loop probe allow.
-.option xtrtol=7 reltol=2e-5 abstol=1e-12 klu
+* inputs. The floating hold node keeps its charge through the strobes only
+* with vntol at 1 nV: at the default 1 uV the held value drifted 3.9 mV
+* over the hold at reltol 2e-4 and still 0.4 mV at 5e-6 (design notes).
+* abstol is 1 pA, which the VCS current read across its bond wire and a
+* ref without its loop probe allow.
+.option xtrtol=7 reltol=2e-4 abstol=1e-12 vntol=1e-9 klu
 
 * supplies, logic on its own rail
 Vdd vdd_src 0 {vdd}

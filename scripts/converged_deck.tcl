@@ -1,19 +1,16 @@
-# Writes the pulse deck with converged tolerances: reltol 1e-6, chgtol 1e-17
-# and abstol 1 pA, as the hold bench's held value converged at. Every other
-# line stays as CI runs it.
-# usage: tclsh scripts/converged_deck.tcl PULSE.sp OUT.sp
+# Writes the pulse deck with other solver tolerances on its options line
+# (xtrtol and KLU kept), every other line as CI runs it.
+# usage: tclsh scripts/converged_deck.tcl PULSE.sp OUT.sp "reltol=... ..."
 
-set converged ".option xtrtol=7 reltol=1e-6 abstol=1e-12 chgtol=1e-17 klu"
-
-lassign $argv deck_path out_path
-if {$out_path eq ""} {
-    puts stderr "usage: converged_deck.tcl PULSE.sp OUT.sp"
+lassign $argv deck_path out_path tolerances
+if {$tolerances eq ""} {
+    puts stderr "usage: converged_deck.tcl PULSE.sp OUT.sp \"reltol=... ...\""
     exit 1
 }
 set file [open $deck_path]
 set text [read $file]
 close $file
-set count [regsub -all -line {^\.option .*$} $text $converged text]
+set count [regsub -all -line {^\.option .*$} $text ".option xtrtol=7 $tolerances klu" text]
 if {$count != 1} {
     puts stderr "converged_deck: $deck_path has $count .option lines, expected 1"
     exit 1

@@ -19,7 +19,7 @@ proc write_deck {name text} {
 
 # the bench itself: one options line, replaced, every other line kept
 set out [file join $::tmpdir pulse_converged.sp]
-exec tclsh $script [file join $root bench pulse.sp] $out
+exec tclsh $script [file join $root bench pulse.sp] $out "reltol=1e-6 abstol=1e-12 chgtol=1e-17 vntol=1e-9"
 set before [split [read_text [file join $root bench pulse.sp]] \n]
 set after [split [read_text $out] \n]
 set changed {}
@@ -29,8 +29,8 @@ foreach old $before new $after {
     }
 }
 check "one line changed ([llength $changed])" {[llength $changed] == 1}
-check "it sets reltol 1e-6, abstol 1 pA and chgtol 1e-17" \
-    {[regexp {^\.option .*reltol=1e-6 abstol=1e-12 chgtol=1e-17} [lindex $changed 0]]}
+check "it sets the given tolerances and keeps xtrtol and KLU" \
+    {[lindex $changed 0] eq ".option xtrtol=7 reltol=1e-6 abstol=1e-12 chgtol=1e-17 vntol=1e-9 klu"}
 
 # decks with no options line or two must be refused
 foreach {name text} {
@@ -38,9 +38,9 @@ foreach {name text} {
     two.sp "title\n.option reltol=1e-3\n.option abstol=1e-9\nR1 a 0 1\n.end\n"
 } {
     set path [write_deck $name $text]
-    expect_error "$name is refused" {exec tclsh $script $path [file join $::tmpdir out_$name]}
+    expect_error "$name is refused" {exec tclsh $script $path [file join $::tmpdir out_$name] reltol=1e-6}
 }
-expect_error "no output path is refused" {exec tclsh $script [file join $root bench pulse.sp]}
+expect_error "no tolerances are refused" {exec tclsh $script [file join $root bench pulse.sp] $out}
 
 if {$failures} {
     puts "$failures failed"
