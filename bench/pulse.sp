@@ -165,8 +165,12 @@ set num_threads=1
 save v(vdd_src) v(ea) v(eb) v(ndl) v(cath) v(anod) v(short) v(vcs) v(cs) v(cs_force)
 + v(xdut.vout) v(xdut.vhold) v(cmp) v(tout) v(sample) v(mon_rst) v(clk) v(vcss) v(xdut.xmon.cmid)
 + v(xdut.xmon.inm) v(xdut.xref.cx) v(xdut.xref.cz)
+* At most 50 ns a step at either scale. Longer steps after a clock edge let
+* Newton flip the comparator's output latch for a few ns (design notes),
+* which the direct stop would pass to ANOD; 50 ns is the default step of the
+* scaled deck.
 let tstep = 0.5 * tclk
-tran $&tstep $&t_stop
+tran $&tstep $&t_stop 0 50n
 
 let vdl = v(ndl) - v(eb)
 let i_el = (v(ndl) - v(ea)) / rs_ohm

@@ -22,7 +22,7 @@ set budget_lines {
 set budget_differences {
     uncorrected linear      "C_S coefficient, uncorrected (linear C_S to -4%/V, TSKIP 0)"
     base        uncorrected "TSKIP from the datasheet's formula"
-    base        ideal_hold  "held value (ideal hold)"
+    base        ideal_hold  "held value and kickback (ideal hold, comparator inputs buffered)"
     base        fast_monitor "monitor at four times its currents"
 }
 

@@ -66,6 +66,21 @@ proc ideal_hold {lines} {
     return $out
 }
 
+# With an ideal VHOLD the comparator's kick would land on VOUT alone, an
+# offset of about 10 mV that the matched C_M and C_H cancel in the macro
+# (a scratch run of this budget read it). The comparator therefore reads
+# VOUT through an ideal copy too, so that neither input is kicked.
+proc comparator_on_copies {top top_path} {
+    set count [regsub -line {^(Xcmp\s+(?:\S+\s+){4})VOUT(\s+VHOLD\s)} $top {\1VOUT_COPY\2} top]
+    if {!$count} {
+        error "$top_path: no comparator instance on VOUT and VHOLD"
+    }
+    if {![regsub -line {^\.ends} $top "Ecopy VOUT_COPY VSS VOUT VSS 1\n.ends" top]} {
+        error "$top_path: no .ends"
+    }
+    return $top
+}
+
 # the signal path at four times its width: tail, pair, loads, cascodes, sinks
 proc fast_monitor {lines} {
     set out {}
@@ -108,6 +123,9 @@ proc main {argv} {
         set variant_top [regsub -all -line {^([Xx+].*\s)monitor$} $top "\\1$cell"]
         if {$variant_top eq $top} {
             error "$top_path: no monitor instance"
+        }
+        if {$variant eq "ideal_hold"} {
+            set variant_top [comparator_on_copies $variant_top $top_path]
         }
         write_text [file join $outdir raivel_$variant.spice] $variant_top
         set variant_deck [string map [list $include ".include \$ROOT/build/budget/raivel_$variant.spice\n.include \$ROOT/build/budget/$cell.spice"] $deck]

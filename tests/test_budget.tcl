@@ -39,7 +39,7 @@ foreach line {
     "Charge ratio 1.0229, residual +11.20 mV (signed), 2.000 mV a strobe, 350.0 cathodic strobes, TSKIP 5."
     "| C_S coefficient, uncorrected (linear C_S to -4%/V, TSKIP 0) | +7.30 | +2.086 | +14.60 |"
     "| TSKIP from the datasheet's formula | -2.87 | -0.820 | -5.74 |"
-    "| held value (ideal hold) | +1.53 | +0.437 | +3.06 |"
+    "| held value and kickback (ideal hold, comparator inputs buffered) | +1.53 | +0.437 | +3.06 |"
     "| monitor at four times its currents | +3.83 | +1.094 | +7.66 |"
 } {
     check "tt table: $line" {[has_line $lines $line]}

@@ -113,10 +113,16 @@ proc check_variants {label monitor_path top_path deck_path outdir} {
     check "$label: fast monitor holds the monitor's devices and no more" \
         {[lsort [dict keys $fast]] eq [lsort [dict keys $original]]}
 
-    # top levels: the one monitor instance renamed, nothing else
+    # top levels: the one monitor instance renamed, nothing else; the ideal
+    # hold's comparator also reads VOUT through an ideal copy
     set top [read_text $top_path]
     foreach {variant cell} {ideal_hold monitor_ideal_hold fast_monitor monitor_fast} {
         set copy [read_text [file join $folder raivel_$variant.spice]]
+        if {$variant eq "ideal_hold"} {
+            set copied [regsub -line {^(Xcmp\s+(?:\S+\s+){4})VOUT_COPY(\s)} $copy {\1VOUT\2} copy]
+            set buffer [regsub -line {^Ecopy VOUT_COPY VSS VOUT VSS 1\n} $copy {} copy]
+            check "$label: raivel_$variant feeds the comparator a copy of VOUT" {$copied == 1 && $buffer == 1}
+        }
         set changed [changed_lines $top $copy]
         set instance [lindex [split $copy \n] [lindex $changed 0]]
         check "$label: raivel_$variant differs in one line ([llength $changed])" {[llength $changed] == 1}
@@ -166,6 +172,8 @@ expect_refused "monitor without C_H" [case_path monitor_budget_no_hold_cap.spice
     no_hold_cap "3 of the 4 hold devices"
 expect_refused "monitor with a signal-path device lacking m" [case_path monitor_budget_no_m.spice] $small_top $small_deck \
     no_m "no m= on XMSINK2"
+expect_refused "top level without the comparator on VOUT and VHOLD" $small_monitor \
+    [case_path raivel_budget_no_comparator.spice] $small_deck no_comparator "no comparator instance"
 expect_refused "top level without the monitor instance" $small_monitor [case_path raivel_budget_no_monitor.spice] $small_deck \
     no_monitor "no monitor instance"
 expect_refused "top level with a comment on the monitor and no instance" $small_monitor \
