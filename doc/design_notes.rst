@@ -642,7 +642,9 @@ Held value in the real-time hold
    deck aborts at an abstol under 0.1 nA (``runs/r15_hold_attempts.md``),
    and reltol 1e-6 took the block bench ten times as long as 1e-4, so
    the hold is judged in CI by ``hold`` (row ``hold_strobed``) at reltol
-   1e-6, and the real-time pulse's figure is recorded as it reads.
+   1e-6, and the real-time pulse's figure is recorded as it reads. The
+   setting that holds the node's charge in the pulse deck came later (note
+   "Held value moved by the voltage tolerance").
 
 Trim span at the slow corner
    The trim's span at 27 C is -16.02% to +15.04% at typical and -16.11% to
@@ -653,3 +655,91 @@ Trim span at the slow corner
    not traced. The trimmed full scale still lands within 0.51% of 700 uA at
    every corner and supply (CI run of commit 23b7b6d), which is what the
    span is for.
+
+Storage capacitor's voltage coefficient
+   The droop measures charge only for a linear C_S. With C(V) =
+   C0 (1 + k (V - 4.5 V)) the anodic phase runs lower on the curve, where a
+   class-II part has more capacitance, so equal droops leave about -k times
+   the cathodic droop of extra anodic charge: 1% at the datasheet's -4%/V
+   and 245 mV of droop, 2.9% at -12%/V, a slope that small-case class-II
+   parts reach near 4.5 V (Maxim application note 5527, Temperature and
+   Voltage Variation of Ceramic Capacitors). The design review's pulse at
+   typical with C_S at -12%/V read 25.15 mV and a charge ratio of 1.051.
+   We compared four corrections.
+
+   * A trim of the monitor's anodic gain, C_F as a bank of MiM units.
+     Steps of 0.25% of C_F's 1 pF are 2.5 fF, under the smallest MiM
+     capacitor, and the switches add charge injection and leakage at the
+     summing node.
+   * A capacitor shared onto C_H after the sample, which scales the held
+     droop. The units are as small, and its switch sits on the node whose
+     charge sets the residual.
+   * An estimate from the cathodic phase itself. The second half of one
+     droop is smaller than the first by |k| dV^2 / 4 (dV the whole droop),
+     so the target 5 D2 - 3 D1 (D1 and D2 the halves) is right to first
+     order. It
+     needs a second hold capacitor and a switched-capacitor combiner, and it
+     multiplies every error of the half samples by up to eight.
+   * Leaving the first cycles of the cathodic phase out of the held droop.
+     N skipped cycles shrink the held droop by N / TCATH, which is the
+     needed k dV when N = |k| dV TCATH, that is |k| x 11.1 uV x CODE x
+     TCATH^2. It is digital and exact to a cycle, adds nothing to the
+     monitor or the hold, and the SoC sets it from C_S's DC-bias curve,
+     CODE and TCATH. Its step is a cycle (0.29% at TCATH 350, 1% at 100),
+     but the correction itself falls as TCATH^2, so at short phases it is
+     small too.
+
+   We built the last one (TSKIP). The monitor is released TSKIP + 0.5
+   cycles after CATH rises. The half cycle centres the strobe
+   quantisation, because the stop comes at the first strobe after the
+   droops match.
+
+Charge ratio without a budget
+   The CI run of commit 5cbf765 read a charge ratio of 1.017 to 1.023 (the
+   judged anodic phase 6 to 8 strobes long), and nothing said where it came
+   from. The pulse bench now splits the anodic excess into lines by the
+   windows that the monitor measures (cathodic from its release to the end
+   of the sample, anodic from its release to VOUT's crossing of VHOLD), with
+   C_S's own charge from its C(V) law, so that the lines add up to the
+   excess exactly, and ``make budget`` runs the pulse at each corner with
+   one source turned off at a time (``runs/budget.md``). Its first run, at
+   typical with the direct stop and TSKIP 3 already in (reltol 2e-4,
+   scratch, 2026-12-22), read in strobes: TSKIP and the half cycle -3.76,
+   C_S's coefficient +3.33, the held value's change +2.89, C_S's charge
+   against the electrode's +0.34, the monitor's lag +0.14 and the stop
+   +0.07, so 3.04 strobes (charge ratio 1.0087). Every line but the held
+   value had a design reason, and that one came from the solver (the last
+   note).
+
+VOUT's crossing read through a kick
+   The first cut of the budget took VOUT's crossing of VHOLD from the
+   waveforms. Two scratch pulse runs at typical (reltol 2e-4, 2026-12-22)
+   with the same deciding strobe put the crossing 0.01 and 0.93 strobe
+   before it, and moved the lag line from +0.14 to -0.66 strobe. Each strobe
+   kicks VOUT and VHOLD for a few ns, and near the crossing a kick carried
+   VOUT across VHOLD and back, once at the strobe's own edge and once 6 ns
+   after the strobe before it. The bench now interpolates the crossing from
+   the gap between VOUT and VHOLD at the two quiet instants (0.7 cycle after
+   a strobe) before the deciding strobe, and prints no budget when that
+   crossing does not fall within a cycle of the strobe.
+
+Held value moved by the voltage tolerance
+   With the direct stop and TSKIP in, the budget of the scaled pulse at
+   typical (reltol 2e-4, scratch, 2026-12-22) still had 2.9 strobes of
+   anodic charge from the held value's change, 3.9 mV from the sample to
+   the decision, against 0.005 mV in the hold bench at reltol 1e-6. Scratch
+   pulse runs at tighter reltol (abstol 1 pA once the loop probe and the
+   VCS ammeter were gone) read 0.85 mV at 2e-5 and still 0.43 mV at 5e-6,
+   each a few times slower. Scratch runs of the hold bench at the fast
+   corner found the knob: at reltol 1e-4 it read +1.47 mV, with chgtol
+   1e-18 +3.10 mV, with abstol 1e-14 +1.04 mV, but with vntol 1 nV in place
+   of the default 1 uV +0.013 mV, in the same 76 s. The floating node's
+   charge through each strobe's gate currents is held by the absolute
+   voltage tolerance, not the relative one. The pulse deck now runs at
+   reltol 2e-4 with vntol 1 nV and abstol 1 pA, in about the time it took
+   before, and its held value moves 0.12 to 0.16 mV over the corners
+   (scratch runs, 2026-12-22). At typical that put the deciding strobe one
+   earlier than at reltol 2e-5 with the default vntol, and the residual
+   from 1.45 to 0.05 mV. A pulse at reltol 1e-6 first aborted on the logic
+   rail's branch current (an ideal source straight onto 13 buffers), which
+   now has 0.5 ohm and 100 nF like the core rail.
