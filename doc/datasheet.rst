@@ -85,32 +85,46 @@ Temperature                      0 to 70 C
 CLK                              1 MHz
 Pulse rate                       20 to 200 Hz
 Storage capacitor C_S            1 uF, ESR at most 50 mohm
-C_S voltage coefficient          -4%/V or better between 4 and 5.5 V
+C_S voltage coefficient          any slope on its DC-bias curve, with TSKIP set
+                                 from it (shown at -4%/V and -12%/V)
 Electrode                        R_S 2 kohm in series with C_DL 500 nF
 Bond wires                       0.3 ohm each in VCS, VCSS and VSS_SINK
 ================================ =================================================
 
-C_S must be a part whose capacitance changes by at most 4% per volt over
-4 to 5.5 V, read from its vendor's DC-bias curve. The droop measures charge
-exactly only if C_S is linear. With C(V) = C0 (1 + k (V - 4.5 V)) the
-anodic phase runs lower on the curve, and the droop over-counts its charge
-by about -k times the cathodic droop. The macro therefore leaves the first
-TSKIP + 0.5 cycles of the cathodic phase out of the held droop, and the SoC
-sets::
+The droop measures charge exactly only if C_S is linear. A class-II
+ceramic part loses capacitance with bias, so with C(V) = C0 (1 + k (V -
+4.5 V)) the anodic phase runs lower on the curve, where C_S is larger, and
+equal droops leave about -k times the cathodic droop of extra anodic
+charge. The macro therefore leaves the first TSKIP + 0.5 cycles of the
+cathodic phase out of the held droop, and the SoC sets::
 
     TSKIP = round(|k| x 11.1 uV x CODE x TCATH^2)
 
-where 11.1 uV is the droop of one LSB over one clock period (11.1 uA x 1 us
-/ 1 uF). For example, a part at -4%/V with CODE = 63 and TCATH = 350 needs
-round(0.04 x 11.1 uV x 63 x 350 x 350) = round(3.43) = 3, and a part at
--12%/V needs 10. The fixed half cycle centres the strobe quantisation, since
-the anodic phase stops at the first strobe after the droops match. In the
-real-number model (``tests/test_model_pulse.tcl``, 1 mV hold pedestal) a
-pulse at -12%/V with TSKIP = 10 moves anodic and cathodic charge within
-0.002% of each other, against 3.1% more anodic charge with TSKIP = 0. The
-whole circuit has not been simulated with TSKIP. Before TSKIP, a
-class-II ceramic at 8%/V was estimated in the design review to add about
-10 mV of residual.
+with k the relative slope dC/dV / C of C_S's DC-bias curve between the
+charged rail and about 0.3 V below it, and 11.1 uV the droop of one LSB
+over one clock period (11.1 uA x 1 us / 1 uF). The half cycle is fixed: it
+centres the strobe quantisation, since the anodic phase stops at the first
+strobe after the droops match.
+
+For example, a part that loses 4% of its capacitance per volt near 4.5 V
+has k = -0.04/V. At CODE = 63 and TCATH = 350 it needs round(0.04 x 11.1 uV
+x 63 x 350 x 350) = round(3.43) = 3, and a small-case part at -12%/V needs
+10. At CODE = 63 and TCATH = 100 the -4%/V part needs round(0.28) = 0. The
+SoC computes TSKIP once for each stimulation setting and writes it with
+CODE and TCATH. A C_S whose capacitance rises with bias (k > 0) takes
+TSKIP = 0.
+
+======================== ============== ===== ================ =============
+C_S                      Corner         TSKIP Charge ratio     Residual
+======================== ============== ===== ================ =============
+-4%/V                    tt             0     1.0144           7.04 mV
+-4%/V                    tt, slow, fast 3     1.0000 to 1.0030 0.03 to 1.66 mV
+-12%/V                   tt, slow, fast 10    0.9972 to 1.0001 0.05 to 1.23 mV
+======================== ============== ===== ================ =============
+
+Scaled whole-circuit pulse at VCS 4.5 V, code 63, TCATH 350 (``make
+budget``, ``runs/budget.md``, and ``make variations``,
+``runs/variations.md``, sink array extracted, every other cell schematic).
 
 The charger must be disconnected while CHG_EN is low. The macro drops
 CHG_EN two cycles before the short opens and raises it again one cycle after

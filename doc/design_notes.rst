@@ -692,7 +692,33 @@ Storage capacitor's voltage coefficient
    We built the last one (TSKIP). The monitor is released TSKIP + 0.5
    cycles after CATH rises. The half cycle centres the strobe
    quantisation, because the stop comes at the first strobe after the
-   droops match.
+   droops match. The scaled pulse at typical with C_S at -4%/V reads a
+   charge ratio of 1.0144 (7.04 mV) with TSKIP 0 and 1.0001 (0.05 mV) with
+   the datasheet's TSKIP 3, and at -12%/V with TSKIP 10 it reads 1.0001,
+   0.9972 and 1.0001 at typical, slow and fast (``runs/budget.md`` and
+   ``runs/variations.md``, sink array extracted, other cells schematic).
+
+Ideal hold that moved the trip by 10 mV
+   The first budget run replaced the hold by an ideal sample onto 10 nF
+   and a buffer driving the comparator's VHOLD input. Its pulse read
+   11.2 mV at typical and 8.8 mV at slow, eight strobes later than the
+   macro, with VOUT 10.6 mV above VHOLD at the quiet instant before the
+   trip. The comparator's kick then landed on VOUT alone, where in the
+   macro C_M and C_H take equal kicks that cancel. The ideal hold now feeds
+   the comparator ideal copies of both VOUT and VHOLD, so its line holds
+   the held value and the kickback together.
+
+Latch flips in the real-time pulse
+   With the direct stop, the first real-time pulse at typical read 17 short
+   ANOD drops in its anodic phase and ngspice's Icarus bridge reported
+   time reversals at the same instants (``make realtime`` at commit
+   f4f6690, record not kept). Each was the solver flipping the
+   comparator's output latch in a long step after a clock edge (note "CMP
+   pulses from the solver"), which the direct stop now passes to the
+   bridge. The real-time deck took steps of up to 242 ns against 24 ns in
+   the scaled one. The pulse deck now caps the step at 50 ns at either
+   scale, which is the default cap of the scaled deck, so its runs are
+   unchanged.
 
 Charge ratio without a budget
    The CI run of commit 5cbf765 read a charge ratio of 1.017 to 1.023 (the

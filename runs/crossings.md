@@ -1,6 +1,6 @@
 # crossings
 
-Written by scripts/record_runs.tcl from build/crossings.cases on 2026-12-21, at commit 19baa59. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say "on the schematic" for both).
+Written by scripts/record_runs.tcl from build/crossings.cases on 2026-12-22, at commit f4f6690-dirty. Each case names the command that made it. signoff sim builds the netlists: the sink array from its extracted layout in every bench that holds it, every other cell from its schematic (its rows say "on the schematic" for both).
 
 ## pulse-slow_vcs55
 
@@ -10,23 +10,42 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| residual_mv | 7.2197610000e+00 |
-| residual_signed_mv | 7.2197610000e+00 |
-| residual_first_mv | 9.7923891542e+00 |
-| vdl_gap_mv | 7.0470490000e+00 |
-| i_cath_ua | 6.3390580000e+02 |
-| charge_ratio | 1.0162695539e+00 |
-| t_cath_us | 3.5000000000e+01 |
-| t_anod_us | 3.5700100000e+01 |
+| residual_mv | 1.8874285000e-01 |
+| residual_signed_mv | -1.887428500e-01 |
+| residual_first_mv | 4.8036428576e-02 |
+| vdl_gap_mv | 3.4310450000e-02 |
+| i_cath_ua | 6.3384860000e+02 |
+| charge_ratio | 9.9957450434e-01 |
+| t_cath_us | 3.5000110000e+01 |
+| t_anod_us | 3.5107000000e+01 |
 | timeout | 0.0000000000e+00 |
-| i_vcs_peak_ma | 3.5148130000e+00 |
-| mim_max_v | 2.4505623585e+00 |
+| i_vcs_peak_ma | 3.5080250000e+00 |
+| mim_max_v | 2.4510596348e+00 |
+| trip_to_off_cycles | 2.8000000000e-02 |
+| strobe_to_off_cycles | 9.3000000000e-02 |
+| hold_droop_mv | 1.4700000000e-01 |
+| hold_change_mv | 1.4700000000e-01 |
+| tskip_setting | 3.0000000000e+00 |
+| cathodic_strobes | 3.5001875842e+02 |
+| anodic_strobes | -1.489314641e-01 |
+| mv_per_strobe | 1.2676972000e+00 |
+| budget_skip | -3.842195124e+00 |
+| budget_stop | 9.9550586686e-02 |
+| budget_sum | -1.488841342e-01 |
+| budget_cs | 3.2675222819e+00 |
+| budget_vcs_other | -2.886237759e-01 |
+| budget_hold | 1.1543898225e-01 |
+| budget_lag | 2.8091647620e-01 |
+| budget_quantisation | 2.1850643829e-01 |
 
-- row residual_pulse, met on the schematic: 7.219761 mV (at most 25) at slow_vcs55 vcs=5.5
-- row pulse_typical, missed on the schematic: 633.9058 uA (at least 665, at most 735) at slow_vcs55 vcs=5.5
-- row pulse_balance, met on the schematic: 1.01627 (at least 0.95, at most 1.05) at slow_vcs55 vcs=5.5
-- row mim_stress_pulse, met on the schematic: 2.450562 V (at most 5) at slow_vcs55 vcs=5.5
-- row vcs_edge_current, met on the schematic: 3.514813 mA (at most 5) at slow_vcs55 vcs=5.5
+- row residual_pulse, met on the schematic: 0.1887428 mV (at most 25) at slow_vcs55 vcs=5.5
+- row pulse_typical, missed on the schematic: 633.8486 uA (at least 665, at most 735) at slow_vcs55 vcs=5.5
+- row pulse_balance, met on the schematic: 0.9995745 (at least 0.95, at most 1.05) at slow_vcs55 vcs=5.5
+- row mim_stress_pulse, met on the schematic: 2.45106 V (at most 5) at slow_vcs55 vcs=5.5
+- row decision_to_off, met on the schematic: 0.028 (at most 1.5) at slow_vcs55 vcs=5.5
+- row stop_within_strobe, met on the schematic: 0.093 (at most 0.2) at slow_vcs55 vcs=5.5
+- row charge_balance, met on the schematic: 0.9995745 (at least 0.995, at most 1.005) at slow_vcs55 vcs=5.5
+- row vcs_edge_current, met on the schematic: 3.508025 mA (at most 5) at slow_vcs55 vcs=5.5
 
 ## pulse-fast_162_vcs45
 
@@ -36,23 +55,42 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| residual_mv | 2.0698300000e+01 |
-| residual_signed_mv | 2.0698300000e+01 |
-| residual_first_mv | 2.0708610000e+01 |
-| vdl_gap_mv | 1.4967540000e+01 |
-| i_cath_ua | 7.9378240000e+02 |
-| charge_ratio | 1.0372486690e+00 |
-| t_cath_us | 3.5000100000e+01 |
-| t_anod_us | 3.6300100000e+01 |
+| residual_mv | 1.7522180000e+00 |
+| residual_signed_mv | 1.7522180000e+00 |
+| residual_first_mv | 1.6662760003e+00 |
+| vdl_gap_mv | 1.1918600000e+00 |
+| i_cath_ua | 7.9378300000e+02 |
+| charge_ratio | 1.0031532628e+00 |
+| t_cath_us | 3.5000070000e+01 |
+| t_anod_us | 3.5105300000e+01 |
 | timeout | 0.0000000000e+00 |
-| i_vcs_peak_ma | 2.7224290000e+00 |
-| mim_max_v | 1.9489463904e+00 |
+| i_vcs_peak_ma | 2.7247910000e+00 |
+| mim_max_v | 1.9493876233e+00 |
+| trip_to_off_cycles | 2.8000000000e-02 |
+| strobe_to_off_cycles | 7.7000000000e-02 |
+| hold_droop_mv | 5.3000000000e-02 |
+| hold_change_mv | 5.3000000000e-02 |
+| tskip_setting | 3.0000000000e+00 |
+| cathodic_strobes | 3.5001908582e+02 |
+| anodic_strobes | 1.1037021453e+00 |
+| mv_per_strobe | 1.5875660000e+00 |
+| budget_skip | -3.747539315e+00 |
+| budget_stop | 8.1760380356e-02 |
+| budget_sum | 1.1036605722e+00 |
+| budget_cs | 3.7655887753e+00 |
+| budget_vcs_other | 2.8818467249e-01 |
+| budget_hold | 3.4333095809e-02 |
+| budget_lag | 1.1165586001e-01 |
+| budget_quantisation | 5.6967710319e-01 |
 
-- row residual_pulse, met on the schematic: 20.6983 mV (at most 25) at fast_162_vcs45 vcs=4.5
-- row pulse_typical, missed on the schematic: 793.7824 uA (at least 665, at most 735) at fast_162_vcs45 vcs=4.5
-- row pulse_balance, met on the schematic: 1.037249 (at least 0.95, at most 1.05) at fast_162_vcs45 vcs=4.5
-- row mim_stress_pulse, met on the schematic: 1.948946 V (at most 5) at fast_162_vcs45 vcs=4.5
-- row vcs_edge_current, met on the schematic: 2.722429 mA (at most 5) at fast_162_vcs45 vcs=4.5
+- row residual_pulse, met on the schematic: 1.752218 mV (at most 25) at fast_162_vcs45 vcs=4.5
+- row pulse_typical, missed on the schematic: 793.783 uA (at least 665, at most 735) at fast_162_vcs45 vcs=4.5
+- row pulse_balance, met on the schematic: 1.003153 (at least 0.95, at most 1.05) at fast_162_vcs45 vcs=4.5
+- row mim_stress_pulse, met on the schematic: 1.949388 V (at most 5) at fast_162_vcs45 vcs=4.5
+- row decision_to_off, met on the schematic: 0.028 (at most 1.5) at fast_162_vcs45 vcs=4.5
+- row stop_within_strobe, met on the schematic: 0.077 (at most 0.2) at fast_162_vcs45 vcs=4.5
+- row charge_balance, met on the schematic: 1.003153 (at least 0.995, at most 1.005) at fast_162_vcs45 vcs=4.5
+- row vcs_edge_current, met on the schematic: 2.724791 mA (at most 5) at fast_162_vcs45 vcs=4.5
 
 ## pulse-fast_162_vcs55
 
@@ -62,23 +100,42 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| residual_mv | 2.1095140000e+01 |
-| residual_signed_mv | 2.1095140000e+01 |
-| residual_first_mv | 1.9721600001e+01 |
-| vdl_gap_mv | 1.4227440000e+01 |
-| i_cath_ua | 7.9803310000e+02 |
-| charge_ratio | 1.0377602405e+00 |
-| t_cath_us | 3.5000100000e+01 |
-| t_anod_us | 3.6200100000e+01 |
+| residual_mv | 7.1284974000e-01 |
+| residual_signed_mv | 7.1284974000e-01 |
+| residual_first_mv | 1.3189410260e-01 |
+| vdl_gap_mv | 9.4254060000e-02 |
+| i_cath_ua | 7.9786460000e+02 |
+| charge_ratio | 1.0012765548e+00 |
+| t_cath_us | 3.5000070000e+01 |
+| t_anod_us | 3.4905400000e+01 |
 | timeout | 0.0000000000e+00 |
-| i_vcs_peak_ma | 3.5297330000e+00 |
-| mim_max_v | 2.4489681282e+00 |
+| i_vcs_peak_ma | 3.5192280000e+00 |
+| mim_max_v | 2.4493455578e+00 |
+| trip_to_off_cycles | 2.7000000000e-02 |
+| strobe_to_off_cycles | 7.7000000000e-02 |
+| hold_droop_mv | 8.9000000000e-02 |
+| hold_change_mv | 8.9000000000e-02 |
+| tskip_setting | 3.0000000000e+00 |
+| cathodic_strobes | 3.5001841165e+02 |
+| anodic_strobes | 4.4681766806e-01 |
+| mv_per_strobe | 1.5957292000e+00 |
+| budget_skip | -3.804629257e+00 |
+| budget_stop | 8.2219464305e-02 |
+| budget_sum | 4.4671865377e-01 |
+| budget_cs | 4.1033988586e+00 |
+| budget_vcs_other | -5.593519177e-01 |
+| budget_hold | 5.5274353321e-02 |
+| budget_lag | 1.2110946559e-01 |
+| budget_quantisation | 4.4869768630e-01 |
 
-- row residual_pulse, met on the schematic: 21.09514 mV (at most 25) at fast_162_vcs55 vcs=5.5
-- row pulse_typical, missed on the schematic: 798.0331 uA (at least 665, at most 735) at fast_162_vcs55 vcs=5.5
-- row pulse_balance, met on the schematic: 1.03776 (at least 0.95, at most 1.05) at fast_162_vcs55 vcs=5.5
-- row mim_stress_pulse, met on the schematic: 2.448968 V (at most 5) at fast_162_vcs55 vcs=5.5
-- row vcs_edge_current, met on the schematic: 3.529733 mA (at most 5) at fast_162_vcs55 vcs=5.5
+- row residual_pulse, met on the schematic: 0.7128497 mV (at most 25) at fast_162_vcs55 vcs=5.5
+- row pulse_typical, missed on the schematic: 797.8646 uA (at least 665, at most 735) at fast_162_vcs55 vcs=5.5
+- row pulse_balance, met on the schematic: 1.001277 (at least 0.95, at most 1.05) at fast_162_vcs55 vcs=5.5
+- row mim_stress_pulse, met on the schematic: 2.449346 V (at most 5) at fast_162_vcs55 vcs=5.5
+- row decision_to_off, met on the schematic: 0.027 (at most 1.5) at fast_162_vcs55 vcs=5.5
+- row stop_within_strobe, met on the schematic: 0.077 (at most 0.2) at fast_162_vcs55 vcs=5.5
+- row charge_balance, met on the schematic: 1.001277 (at least 0.995, at most 1.005) at fast_162_vcs55 vcs=5.5
+- row vcs_edge_current, met on the schematic: 3.519228 mA (at most 5) at fast_162_vcs55 vcs=5.5
 
 ## pulse-ss_rc_low
 
@@ -88,23 +145,42 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| residual_mv | 1.4989984000e+01 |
-| residual_signed_mv | 1.4989984000e+01 |
-| residual_first_mv | 1.3328360087e+01 |
-| vdl_gap_mv | 9.5823060000e+00 |
-| i_cath_ua | 8.3285420000e+02 |
-| charge_ratio | 1.0257102742e+00 |
-| t_cath_us | 3.5000000000e+01 |
-| t_anod_us | 3.5900100000e+01 |
+| residual_mv | 1.7877760000e+00 |
+| residual_signed_mv | 1.7877760000e+00 |
+| residual_first_mv | 1.7814841412e+00 |
+| vdl_gap_mv | 1.2735280000e+00 |
+| i_cath_ua | 8.3285900000e+02 |
+| charge_ratio | 1.0030660294e+00 |
+| t_cath_us | 3.5000110000e+01 |
+| t_anod_us | 3.5106900000e+01 |
 | timeout | 0.0000000000e+00 |
-| i_vcs_peak_ma | 2.7179750000e+00 |
-| mim_max_v | 1.9520898914e+00 |
+| i_vcs_peak_ma | 2.7176820000e+00 |
+| mim_max_v | 1.9525441414e+00 |
+| trip_to_off_cycles | 2.9000000000e-02 |
+| strobe_to_off_cycles | 9.2000000000e-02 |
+| hold_droop_mv | 4.8000000000e-02 |
+| hold_change_mv | 4.8000000000e-02 |
+| tskip_setting | 3.0000000000e+00 |
+| cathodic_strobes | 3.5001975124e+02 |
+| anodic_strobes | 1.0731708488e+00 |
+| mv_per_strobe | 1.6657180000e+00 |
+| budget_skip | -3.703576476e+00 |
+| budget_stop | 9.8816246207e-02 |
+| budget_sum | 1.0732224782e+00 |
+| budget_cs | 3.9498391504e+00 |
+| budget_vcs_other | 2.2274730333e-01 |
+| budget_hold | 2.9689191279e-02 |
+| budget_lag | 1.0589656657e-01 |
+| budget_quantisation | 3.6981049613e-01 |
 
-- row residual_pulse, met on the schematic: 14.98998 mV (at most 25) at ss_rc_low vcs=4.5
-- row pulse_typical, missed on the schematic: 832.8542 uA (at least 665, at most 735) at ss_rc_low vcs=4.5
-- row pulse_balance, met on the schematic: 1.02571 (at least 0.95, at most 1.05) at ss_rc_low vcs=4.5
-- row mim_stress_pulse, met on the schematic: 1.95209 V (at most 5) at ss_rc_low vcs=4.5
-- row vcs_edge_current, met on the schematic: 2.717975 mA (at most 5) at ss_rc_low vcs=4.5
+- row residual_pulse, met on the schematic: 1.787776 mV (at most 25) at ss_rc_low vcs=4.5
+- row pulse_typical, missed on the schematic: 832.859 uA (at least 665, at most 735) at ss_rc_low vcs=4.5
+- row pulse_balance, met on the schematic: 1.003066 (at least 0.95, at most 1.05) at ss_rc_low vcs=4.5
+- row mim_stress_pulse, met on the schematic: 1.952544 V (at most 5) at ss_rc_low vcs=4.5
+- row decision_to_off, met on the schematic: 0.029 (at most 1.5) at ss_rc_low vcs=4.5
+- row stop_within_strobe, met on the schematic: 0.092 (at most 0.2) at ss_rc_low vcs=4.5
+- row charge_balance, met on the schematic: 1.003066 (at least 0.995, at most 1.005) at ss_rc_low vcs=4.5
+- row vcs_edge_current, met on the schematic: 2.717682 mA (at most 5) at ss_rc_low vcs=4.5
 
 ## pulse-ff_rc_high
 
@@ -114,23 +190,42 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| residual_mv | 1.0140725000e+01 |
-| residual_signed_mv | 1.0140725000e+01 |
-| residual_first_mv | 1.0222999996e+01 |
-| vdl_gap_mv | 7.3304750000e+00 |
-| i_cath_ua | 6.0517200000e+02 |
-| charge_ratio | 1.0239370340e+00 |
-| t_cath_us | 3.5000000000e+01 |
-| t_anod_us | 3.5900000000e+01 |
+| residual_mv | 5.5494440000e-01 |
+| residual_signed_mv | -5.549444000e-01 |
+| residual_first_mv | -1.197593995e+00 |
+| vdl_gap_mv | -8.513676000e-01 |
+| i_cath_ua | 6.0506070000e+02 |
+| charge_ratio | 9.9868969282e-01 |
+| t_cath_us | 3.5000050000e+01 |
+| t_anod_us | 3.5003300000e+01 |
 | timeout | 0.0000000000e+00 |
-| i_vcs_peak_ma | 3.5221970000e+00 |
-| mim_max_v | 2.4480804837e+00 |
+| i_vcs_peak_ma | 3.5121000000e+00 |
+| mim_max_v | 2.4484056250e+00 |
+| trip_to_off_cycles | 2.7000000000e-02 |
+| strobe_to_off_cycles | 5.9000000000e-02 |
+| hold_droop_mv | 1.1800000000e-01 |
+| hold_change_mv | 1.1800000000e-01 |
+| tskip_setting | 3.0000000000e+00 |
+| cathodic_strobes | 3.5001843617e+02 |
+| anodic_strobes | -4.586316712e-01 |
+| mv_per_strobe | 1.2101214000e+00 |
+| budget_skip | -3.858682278e+00 |
+| budget_stop | 6.1977252861e-02 |
+| budget_sum | -4.586928221e-01 |
+| budget_cs | 3.1188011394e+00 |
+| budget_vcs_other | -1.245163588e-01 |
+| budget_hold | 9.7131333086e-02 |
+| budget_lag | -1.189037353e-02 |
+| budget_quantisation | 2.5848646260e-01 |
 
-- row residual_pulse, met on the schematic: 10.14072 mV (at most 25) at ff_rc_high vcs=5.5
-- row pulse_typical, missed on the schematic: 605.172 uA (at least 665, at most 735) at ff_rc_high vcs=5.5
-- row pulse_balance, met on the schematic: 1.023937 (at least 0.95, at most 1.05) at ff_rc_high vcs=5.5
-- row mim_stress_pulse, met on the schematic: 2.44808 V (at most 5) at ff_rc_high vcs=5.5
-- row vcs_edge_current, met on the schematic: 3.522197 mA (at most 5) at ff_rc_high vcs=5.5
+- row residual_pulse, met on the schematic: 0.5549444 mV (at most 25) at ff_rc_high vcs=5.5
+- row pulse_typical, missed on the schematic: 605.0607 uA (at least 665, at most 735) at ff_rc_high vcs=5.5
+- row pulse_balance, met on the schematic: 0.9986897 (at least 0.95, at most 1.05) at ff_rc_high vcs=5.5
+- row mim_stress_pulse, met on the schematic: 2.448406 V (at most 5) at ff_rc_high vcs=5.5
+- row decision_to_off, met on the schematic: 0.027 (at most 1.5) at ff_rc_high vcs=5.5
+- row stop_within_strobe, met on the schematic: 0.059 (at most 0.2) at ff_rc_high vcs=5.5
+- row charge_balance, met on the schematic: 0.9986897 (at least 0.995, at most 1.005) at ff_rc_high vcs=5.5
+- row vcs_edge_current, met on the schematic: 3.5121 mA (at most 5) at ff_rc_high vcs=5.5
 
 ## ref_loop-slow_vcs55
 
@@ -142,8 +237,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | ugf_mhz | 7.1902430000e-01 |
 | pm_deg | 7.8186000000e+01 |
 
-- row ref_phase_margin, met on the schematic: 75.5072 deg (at least 50) at slow_vcs55
-- row ref_phase_margin_trim_ends, met on the schematic: 72.2355 deg (at least 50) at slow_vcs55 trim=0; 2 values from 72.236 to 78.186
+- row ref_phase_margin, met: 75.5072 deg (at least 50) at slow_vcs55
+- row ref_phase_margin_trim_ends, met: 72.2355 deg (at least 50) at slow_vcs55 trim=0; 2 values from 72.236 to 78.186
 
 ## ref_loop-fast_162_vcs45
 
@@ -155,8 +250,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | ugf_mhz | 9.1021970000e-01 |
 | pm_deg | 7.1719700000e+01 |
 
-- row ref_phase_margin, met on the schematic: 69.4026 deg (at least 50) at fast_162_vcs45
-- row ref_phase_margin_trim_ends, met on the schematic: 66.1887 deg (at least 50) at fast_162_vcs45 trim=0; 2 values from 66.189 to 71.72
+- row ref_phase_margin, met: 69.4026 deg (at least 50) at fast_162_vcs45
+- row ref_phase_margin_trim_ends, met: 66.1887 deg (at least 50) at fast_162_vcs45 trim=0; 2 values from 66.189 to 71.72
 
 ## ref_loop-fast_162_vcs55
 
@@ -168,8 +263,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | ugf_mhz | 9.1021970000e-01 |
 | pm_deg | 7.1719700000e+01 |
 
-- row ref_phase_margin, met on the schematic: 69.4026 deg (at least 50) at fast_162_vcs55
-- row ref_phase_margin_trim_ends, met on the schematic: 66.1887 deg (at least 50) at fast_162_vcs55 trim=0; 2 values from 66.189 to 71.72
+- row ref_phase_margin, met: 69.4026 deg (at least 50) at fast_162_vcs55
+- row ref_phase_margin_trim_ends, met: 66.1887 deg (at least 50) at fast_162_vcs55 trim=0; 2 values from 66.189 to 71.72
 
 ## ref_loop-ss_rc_low
 
@@ -181,8 +276,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | ugf_mhz | 1.0981090000e+00 |
 | pm_deg | 7.1133100000e+01 |
 
-- row ref_phase_margin, met on the schematic: 68.7034 deg (at least 50) at ss_rc_low
-- row ref_phase_margin_trim_ends, met on the schematic: 65.3898 deg (at least 50) at ss_rc_low trim=0; 2 values from 65.39 to 71.133
+- row ref_phase_margin, met: 68.7034 deg (at least 50) at ss_rc_low
+- row ref_phase_margin_trim_ends, met: 65.3898 deg (at least 50) at ss_rc_low trim=0; 2 values from 65.39 to 71.133
 
 ## ref_loop-ff_rc_high
 
@@ -194,8 +289,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | ugf_mhz | 6.1196830000e-01 |
 | pm_deg | 7.8109800000e+01 |
 
-- row ref_phase_margin, met on the schematic: 75.575 deg (at least 50) at ff_rc_high
-- row ref_phase_margin_trim_ends, met on the schematic: 72.3203 deg (at least 50) at ff_rc_high trim=0; 2 values from 72.32 to 78.11
+- row ref_phase_margin, met: 75.575 deg (at least 50) at ff_rc_high
+- row ref_phase_margin_trim_ends, met: 72.3203 deg (at least 50) at ff_rc_high trim=0; 2 values from 72.32 to 78.11
 
 ## trim-slow_vcs55
 
@@ -204,7 +299,7 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.9000000000e+01 |
-| fs_error_pct | 2.5328848934e-02 |
+| fs_error_pct | 2.5328848712e-02 |
 | pretrim_error_pct | -1.150416209e+01 |
 
 - row fs_trimmed, met on the schematic: 0.1931256 % (at most 2) at slow_vcs55 temp=27 vdd=1.62; 3 values from 0.025329 to 0.19313
@@ -218,8 +313,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.0000000000e+00 |
-| fs_error_pct | 3.5163298225e-01 |
-| pretrim_error_pct | 1.6010206024e+01 |
+| fs_error_pct | 3.5163298182e-01 |
+| pretrim_error_pct | 1.6010206025e+01 |
 
 - row fs_trimmed, met on the schematic: 0.5129941 % (at most 2) at fast_162_vcs45 temp=27 vdd=1.62; 3 values from 0.35163 to 0.51299
 - row fs_pretrim, measured on the schematic: 15.8101 % (no limit) at fast_162_vcs45 temp=27 vdd=1.62; 3 values from 15.81 to 16.01
@@ -232,8 +327,8 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.0000000000e+00 |
-| fs_error_pct | 3.5163298225e-01 |
-| pretrim_error_pct | 1.6010206024e+01 |
+| fs_error_pct | 3.5163298182e-01 |
+| pretrim_error_pct | 1.6010206025e+01 |
 
 - row fs_trimmed, met on the schematic: 0.5129941 % (at most 2) at fast_162_vcs55 temp=27 vdd=1.62; 3 values from 0.35163 to 0.51299
 - row fs_pretrim, measured on the schematic: 15.8101 % (no limit) at fast_162_vcs55 temp=27 vdd=1.62; 3 values from 15.81 to 16.01
@@ -246,10 +341,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 1.0000000000e+00 |
-| fs_error_pct | 4.4988453130e-04 |
-| pretrim_error_pct | 1.7807638745e+01 |
+| fs_error_pct | 4.4989561767e-04 |
+| pretrim_error_pct | 1.7807638744e+01 |
 
-- row fs_trimmed, met on the schematic: 0.2063434 % (at most 2) at ss_rc_low temp=27 vdd=1.62; 3 values from 0.00044988 to 0.20634
+- row fs_trimmed, met on the schematic: 0.2063434 % (at most 2) at ss_rc_low temp=27 vdd=1.62; 3 values from 0.0004499 to 0.20634
 - row fs_pretrim, measured on the schematic: 17.53064 % (no limit) at ss_rc_low temp=27 vdd=1.62; 3 values from 17.531 to 17.808
 - row fs_trimmed_mismatch, met on the schematic: 0.4695155 % (at most 2) at ss_rc_low temp=27 sample 3; 3 values from 0.19399 to 0.46952
 
@@ -260,7 +355,7 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 3.1000000000e+01 |
-| fs_error_pct | 1.7810544722e-01 |
+| fs_error_pct | 1.7810544754e-01 |
 | pretrim_error_pct | -1.285505342e+01 |
 
 - row fs_trimmed, met on the schematic: 0.1781054 % (at most 2) at ff_rc_high temp=27 vdd=1.98; 3 values from 0.059034 to 0.17811
@@ -273,10 +368,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_wake_us | 6.6542000000e+00 |
+| t_wake_us | 6.6542740000e+00 |
 
-- row wakeup, met on the schematic: 6.797028 us (at most 20) at slow_vcs55
-- row wakeup_trim_ends, met on the schematic: 6.916328 us (at most 20) at slow_vcs55 trim=0; 2 values from 6.6542 to 6.9163
+- row wakeup, met on the schematic: 6.796998 us (at most 20) at slow_vcs55
+- row wakeup_trim_ends, met on the schematic: 6.916325 us (at most 20) at slow_vcs55 trim=0; 2 values from 6.6543 to 6.9163
 
 ## wake-fast_162_vcs45
 
@@ -284,10 +379,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_wake_us | 1.9216840000e+00 |
+| t_wake_us | 1.9216830000e+00 |
 
 - row wakeup, met on the schematic: 1.858062 us (at most 20) at fast_162_vcs45
-- row wakeup_trim_ends, met on the schematic: 1.921684 us (at most 20) at fast_162_vcs45 trim=31; 2 values from 1.8774 to 1.9217
+- row wakeup_trim_ends, met on the schematic: 1.921683 us (at most 20) at fast_162_vcs45 trim=31; 2 values from 1.8774 to 1.9217
 
 ## wake-fast_162_vcs55
 
@@ -295,10 +390,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_wake_us | 1.9216840000e+00 |
+| t_wake_us | 1.9216830000e+00 |
 
 - row wakeup, met on the schematic: 1.858062 us (at most 20) at fast_162_vcs55
-- row wakeup_trim_ends, met on the schematic: 1.921684 us (at most 20) at fast_162_vcs55 trim=31; 2 values from 1.8774 to 1.9217
+- row wakeup_trim_ends, met on the schematic: 1.921683 us (at most 20) at fast_162_vcs55 trim=31; 2 values from 1.8774 to 1.9217
 
 ## wake-ss_rc_low
 
@@ -306,10 +401,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_wake_us | 4.8179800000e+00 |
+| t_wake_us | 4.8179760000e+00 |
 
-- row wakeup, met on the schematic: 4.820864 us (at most 20) at ss_rc_low
-- row wakeup_trim_ends, met on the schematic: 5.182085 us (at most 20) at ss_rc_low trim=0; 2 values from 4.818 to 5.1821
+- row wakeup, met on the schematic: 4.821142 us (at most 20) at ss_rc_low
+- row wakeup_trim_ends, met on the schematic: 5.182089 us (at most 20) at ss_rc_low trim=0; 2 values from 4.818 to 5.1821
 
 ## wake-ff_rc_high
 
@@ -319,7 +414,7 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 |---|---|
 | t_wake_us | 1.9589850000e+00 |
 
-- row wakeup, met on the schematic: 2.193403 us (at most 20) at ff_rc_high
+- row wakeup, met on the schematic: 2.193404 us (at most 20) at ff_rc_high
 - row wakeup_trim_ends, met on the schematic: 2.4739 us (at most 20) at ff_rc_high trim=0; 2 values from 1.959 to 2.4739
 
 ## startup-slow_vcs55
@@ -328,10 +423,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_start_us | 4.6687700000e+00 |
+| t_start_us | 4.6679700000e+00 |
 
-- row startup, met on the schematic: 4.47366 us (at most 20) at slow_vcs55
-- row startup_trim_ends, met on the schematic: 4.66877 us (at most 20) at slow_vcs55 trim=31; 2 values from 4.2223 to 4.6688
+- row startup, met on the schematic: 4.47334 us (at most 20) at slow_vcs55
+- row startup_trim_ends, met on the schematic: 4.66797 us (at most 20) at slow_vcs55 trim=31; 2 values from 4.2219 to 4.668
 
 ## startup-fast_162_vcs45
 
@@ -339,10 +434,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_start_us | 1.5343000000e-01 |
+| t_start_us | 1.5396000000e-01 |
 
-- row startup, met on the schematic: 0.24222 us (at most 20) at fast_162_vcs45
-- row startup_trim_ends, met on the schematic: 0.28175 us (at most 20) at fast_162_vcs45 trim=0; 2 values from 0.15343 to 0.28175
+- row startup, met on the schematic: 0.24223 us (at most 20) at fast_162_vcs45
+- row startup_trim_ends, met on the schematic: 0.28176 us (at most 20) at fast_162_vcs45 trim=0; 2 values from 0.15396 to 0.28176
 
 ## startup-fast_162_vcs55
 
@@ -350,10 +445,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_start_us | 1.5343000000e-01 |
+| t_start_us | 1.5396000000e-01 |
 
-- row startup, met on the schematic: 0.24222 us (at most 20) at fast_162_vcs55
-- row startup_trim_ends, met on the schematic: 0.28175 us (at most 20) at fast_162_vcs55 trim=0; 2 values from 0.15343 to 0.28175
+- row startup, met on the schematic: 0.24223 us (at most 20) at fast_162_vcs55
+- row startup_trim_ends, met on the schematic: 0.28176 us (at most 20) at fast_162_vcs55 trim=0; 2 values from 0.15396 to 0.28176
 
 ## startup-ss_rc_low
 
@@ -361,10 +456,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_start_us | 3.1046800000e+00 |
+| t_start_us | 3.1035000000e+00 |
 
-- row startup, met on the schematic: 2.97909 us (at most 20) at ss_rc_low
-- row startup_trim_ends, met on the schematic: 3.10468 us (at most 20) at ss_rc_low trim=31; 2 values from 2.8212 to 3.1047
+- row startup, met on the schematic: 2.97878 us (at most 20) at ss_rc_low
+- row startup_trim_ends, met on the schematic: 3.1035 us (at most 20) at ss_rc_low trim=31; 2 values from 2.8209 to 3.1035
 
 ## startup-ff_rc_high
 
@@ -372,10 +467,10 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| t_start_us | 3.0266170000e+00 |
+| t_start_us | 3.0266270000e+00 |
 
 - row startup, met on the schematic: 3.175527 us (at most 20) at ff_rc_high
-- row startup_trim_ends, met on the schematic: 3.384967 us (at most 20) at ff_rc_high trim=0; 2 values from 3.0266 to 3.385
+- row startup_trim_ends, met on the schematic: 3.384977 us (at most 20) at ff_rc_high trim=0; 2 values from 3.0266 to 3.385
 
 ## compliance-slow_vcs55
 
@@ -384,14 +479,14 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.9000000000e+01 |
-| fs_change_pct | 5.3401895037e-02 |
-| unit_margin | 1.2763163553e-01 |
-| cascode_margin | 3.5976795224e-01 |
-| copy_margin | 6.4309477553e-02 |
+| fs_change_pct | 5.3401894755e-02 |
+| unit_margin | 1.2763163551e-01 |
+| cascode_margin | 3.5976795226e-01 |
+| copy_margin | 6.4309477580e-02 |
 | icasc_v | 1.3959268116e+00 |
-| sat_margin_min_mv | 6.4309477553e+01 |
+| sat_margin_min_mv | 6.4309477580e+01 |
 
-- row compliance, met on the schematic: 0.0534019 % (at most 1) at slow_vcs55
+- row compliance, met on the schematic: 0.05340189 % (at most 1) at slow_vcs55
 - row saturation_margin, met on the schematic: 64.30948 mV (at least 50) at slow_vcs55
 
 ## compliance-fast_162_vcs45
@@ -401,7 +496,7 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.0000000000e+00 |
-| fs_change_pct | 5.2969669331e-02 |
+| fs_change_pct | 5.2969669290e-02 |
 | unit_margin | 1.4941647257e-01 |
 | cascode_margin | 2.8110171499e-01 |
 | copy_margin | 1.1756007090e-01 |
@@ -418,7 +513,7 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 2.0000000000e+00 |
-| fs_change_pct | 5.2969669331e-02 |
+| fs_change_pct | 5.2969669290e-02 |
 | unit_margin | 1.4941647257e-01 |
 | cascode_margin | 2.8110171499e-01 |
 | copy_margin | 1.1756007090e-01 |
@@ -435,12 +530,12 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 1.0000000000e+00 |
-| fs_change_pct | 5.3433817514e-02 |
-| unit_margin | 1.2756697729e-01 |
-| cascode_margin | 3.6001792525e-01 |
-| copy_margin | 6.4763777826e-02 |
+| fs_change_pct | 5.3433817404e-02 |
+| unit_margin | 1.2756697731e-01 |
+| cascode_margin | 3.6001792522e-01 |
+| copy_margin | 6.4763777796e-02 |
 | icasc_v | 1.3955705859e+00 |
-| sat_margin_min_mv | 6.4763777826e+01 |
+| sat_margin_min_mv | 6.4763777796e+01 |
 
 - row compliance, met on the schematic: 0.05343382 % (at most 1) at ss_rc_low
 - row saturation_margin, met on the schematic: 64.76378 mV (at least 50) at ss_rc_low
@@ -452,9 +547,9 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 | Figure | Value |
 |---|---|
 | trim_code | 3.1000000000e+01 |
-| fs_change_pct | 5.2245131279e-02 |
+| fs_change_pct | 5.2245131871e-02 |
 | unit_margin | 1.5129454517e-01 |
-| cascode_margin | 2.7853718645e-01 |
+| cascode_margin | 2.7853718646e-01 |
 | copy_margin | 4.7400912449e-01 |
 | icasc_v | 1.3306818780e+00 |
 | sat_margin_min_mv | 1.5129454517e+02 |
@@ -505,7 +600,7 @@ Miss: no figure was printed
 Miss: no figure was printed
 
 - row dnl, met on the schematic: 0.12744 LSB (at most 0.5) at ff_rc_high sample 3; 3 values from 0.1023 to 0.12744
-- row inl, met on the schematic: 0.10573 LSB (at most 0.5) at ff_rc_high sample 1; 3 values from 0.0824 to 0.10573
+- row inl, met on the schematic: 0.10572 LSB (at most 0.5) at ff_rc_high sample 1; 3 values from 0.0824 to 0.10572
 
 ## hbridge-slow_vcs55
 
@@ -738,29 +833,29 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| tau_ns | 4.0926705728e+01 |
-| gain | 1.9666020408e+00 |
-| pedestal_mv | -2.100000000e-02 |
-| hold_droop_45us_mv | 4.0000000000e-02 |
-| hold_droop_450us_mv | 1.9000000000e-02 |
-| kick_hold_mv | 2.6663000000e+01 |
-| kick_difference_mv | 4.4658394300e+00 |
-| kick_hold_step_mv | 5.5300000000e-01 |
-| kick_carried_mv | 1.6792384300e+00 |
-| i_active_ua | 2.8791620000e+01 |
-| i_pd_na | 7.0293580000e-02 |
+| tau_ns | 3.5576774836e+01 |
+| gain | 1.9690167347e+00 |
+| pedestal_mv | -2.400000000e-02 |
+| hold_droop_45us_mv | 1.2000000000e-02 |
+| hold_droop_450us_mv | 1.1600000000e-01 |
+| kick_hold_mv | 2.9098000000e+01 |
+| kick_difference_mv | 4.8516866700e+00 |
+| kick_hold_step_mv | 1.9000000000e-02 |
+| kick_carried_mv | 2.7689227000e-01 |
+| i_active_ua | 3.2622860000e+01 |
+| i_pd_na | 7.1335010000e-02 |
 | large_droop_mv | 3.5042900000e+02 |
-| sat_margin_min_mv | 1.8078550000e+02 |
-| gain_start | 1.9669663606e+00 |
-| gain_end | 1.9597333333e+00 |
-| gain_error_pct | 3.6772501222e-01 |
+| sat_margin_min_mv | 1.8090390000e+02 |
+| gain_start | 1.9692826393e+00 |
+| gain_end | 1.9629333333e+00 |
+| gain_error_pct | 3.2241720302e-01 |
 
-- row monitor_mim_stress, met on the schematic: 2.480013 V (at most 5) at slow_vcs55
-- row monitor_hold_droop, met on the schematic: 0.019 mV (at most 1) at slow_vcs55
-- row monitor_tail_headroom, met on the schematic: 0.5966623 V (at least 0.3) at slow_vcs55
-- row monitor_saturation_margin, met on the schematic: 180.7855 mV (at least 50) at slow_vcs55
-- row monitor_gain_error, met on the schematic: 0.367725 % (at most 5) at slow_vcs55
-- row monitor_pd_current, met on the schematic: 0.07029358 nA (at most 70) at slow_vcs55
+- row monitor_mim_stress, met on the schematic: 2.47993 V (at most 5) at slow_vcs55
+- row monitor_hold_droop, met on the schematic: 0.116 mV (at most 1) at slow_vcs55
+- row monitor_tail_headroom, met on the schematic: 0.5877347 V (at least 0.3) at slow_vcs55
+- row monitor_saturation_margin, met on the schematic: 180.9039 mV (at least 50) at slow_vcs55
+- row monitor_gain_error, met on the schematic: 0.3224172 % (at most 5) at slow_vcs55
+- row monitor_pd_current, met on the schematic: 0.07133501 nA (at most 70) at slow_vcs55
 
 ## monitor-fast_162_vcs45
 
@@ -768,29 +863,29 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| tau_ns | 4.0434011488e+01 |
-| gain | 1.9801893878e+00 |
-| pedestal_mv | 8.0000000000e-03 |
-| hold_droop_45us_mv | 5.1000000000e-02 |
-| hold_droop_450us_mv | 1.7000000000e-02 |
-| kick_hold_mv | 2.9398000000e+01 |
-| kick_difference_mv | 5.8249128400e+00 |
-| kick_hold_step_mv | 8.8300000000e-01 |
-| kick_carried_mv | 2.4324798400e+00 |
-| i_active_ua | 2.9124390000e+01 |
-| i_pd_na | 3.7991910000e+00 |
+| tau_ns | 3.5728347958e+01 |
+| gain | 1.9826583673e+00 |
+| pedestal_mv | 7.0000000001e-03 |
+| hold_droop_45us_mv | 1.5000000000e-02 |
+| hold_droop_450us_mv | 1.5000000000e-01 |
+| kick_hold_mv | 3.1137000000e+01 |
+| kick_difference_mv | 4.7190048850e+00 |
+| kick_hold_step_mv | 1.9000000000e-02 |
+| kick_carried_mv | 2.2013028500e-01 |
+| i_active_ua | 3.2999130000e+01 |
+| i_pd_na | 3.8020050000e+00 |
 | large_droop_mv | 3.5043100000e+02 |
-| sat_margin_min_mv | 1.7016950000e+02 |
-| gain_start | 1.9802049602e+00 |
-| gain_end | 1.9697893253e+00 |
-| gain_error_pct | 5.2598771798e-01 |
+| sat_margin_min_mv | 1.7099490000e+02 |
+| gain_start | 1.9825593356e+00 |
+| gain_end | 1.9735608976e+00 |
+| gain_error_pct | 4.5387988517e-01 |
 
-- row monitor_mim_stress, met on the schematic: 2.553781 V (at most 5) at fast_162_vcs45
-- row monitor_hold_droop, met on the schematic: 0.017 mV (at most 1) at fast_162_vcs45
-- row monitor_tail_headroom, met on the schematic: 0.9155711 V (at least 0.3) at fast_162_vcs45
-- row monitor_saturation_margin, met on the schematic: 170.1695 mV (at least 50) at fast_162_vcs45
-- row monitor_gain_error, met on the schematic: 0.5259877 % (at most 5) at fast_162_vcs45
-- row monitor_pd_current, met on the schematic: 3.799191 nA (at most 70) at fast_162_vcs45
+- row monitor_mim_stress, met on the schematic: 2.55366 V (at most 5) at fast_162_vcs45
+- row monitor_hold_droop, met on the schematic: 0.15 mV (at most 1) at fast_162_vcs45
+- row monitor_tail_headroom, met on the schematic: 0.905402 V (at least 0.3) at fast_162_vcs45
+- row monitor_saturation_margin, met on the schematic: 170.9949 mV (at least 50) at fast_162_vcs45
+- row monitor_gain_error, met on the schematic: 0.4538799 % (at most 5) at fast_162_vcs45
+- row monitor_pd_current, met on the schematic: 3.802005 nA (at most 70) at fast_162_vcs45
 
 ## monitor-fast_162_vcs55
 
@@ -798,29 +893,29 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| tau_ns | 4.0434011488e+01 |
-| gain | 1.9801893878e+00 |
-| pedestal_mv | 8.0000000000e-03 |
-| hold_droop_45us_mv | 5.1000000000e-02 |
-| hold_droop_450us_mv | 1.7000000000e-02 |
-| kick_hold_mv | 2.9398000000e+01 |
-| kick_difference_mv | 5.8249128400e+00 |
-| kick_hold_step_mv | 8.8300000000e-01 |
-| kick_carried_mv | 2.4324798400e+00 |
-| i_active_ua | 2.9124390000e+01 |
-| i_pd_na | 3.7991910000e+00 |
+| tau_ns | 3.5728347958e+01 |
+| gain | 1.9826583673e+00 |
+| pedestal_mv | 7.0000000001e-03 |
+| hold_droop_45us_mv | 1.5000000000e-02 |
+| hold_droop_450us_mv | 1.5000000000e-01 |
+| kick_hold_mv | 3.1137000000e+01 |
+| kick_difference_mv | 4.7190048850e+00 |
+| kick_hold_step_mv | 1.9000000000e-02 |
+| kick_carried_mv | 2.1695668500e-01 |
+| i_active_ua | 3.2999130000e+01 |
+| i_pd_na | 3.8020050000e+00 |
 | large_droop_mv | 3.5043100000e+02 |
-| sat_margin_min_mv | 1.7016950000e+02 |
-| gain_start | 1.9802049602e+00 |
-| gain_end | 1.9697142857e+00 |
-| gain_error_pct | 5.2977720416e-01 |
+| sat_margin_min_mv | 1.7099490000e+02 |
+| gain_start | 1.9825593356e+00 |
+| gain_end | 1.9734857143e+00 |
+| gain_error_pct | 4.5767211831e-01 |
 
-- row monitor_mim_stress, met on the schematic: 2.553781 V (at most 5) at fast_162_vcs55
-- row monitor_hold_droop, met on the schematic: 0.017 mV (at most 1) at fast_162_vcs55
-- row monitor_tail_headroom, met on the schematic: 0.9155711 V (at least 0.3) at fast_162_vcs55
-- row monitor_saturation_margin, met on the schematic: 170.1695 mV (at least 50) at fast_162_vcs55
-- row monitor_gain_error, met on the schematic: 0.5297772 % (at most 5) at fast_162_vcs55
-- row monitor_pd_current, met on the schematic: 3.799191 nA (at most 70) at fast_162_vcs55
+- row monitor_mim_stress, met on the schematic: 2.55366 V (at most 5) at fast_162_vcs55
+- row monitor_hold_droop, met on the schematic: 0.15 mV (at most 1) at fast_162_vcs55
+- row monitor_tail_headroom, met on the schematic: 0.905402 V (at least 0.3) at fast_162_vcs55
+- row monitor_saturation_margin, met on the schematic: 170.9949 mV (at least 50) at fast_162_vcs55
+- row monitor_gain_error, met on the schematic: 0.4576721 % (at most 5) at fast_162_vcs55
+- row monitor_pd_current, met on the schematic: 3.802005 nA (at most 70) at fast_162_vcs55
 
 ## monitor-ss_rc_low
 
@@ -828,29 +923,29 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| tau_ns | 3.2038599654e+01 |
-| gain | 1.9831485714e+00 |
-| pedestal_mv | -2.500000000e-02 |
-| hold_droop_45us_mv | 5.1000000000e-02 |
-| hold_droop_450us_mv | 2.2000000000e-02 |
-| kick_hold_mv | 3.4319000000e+01 |
-| kick_difference_mv | 5.6063172100e+00 |
-| kick_hold_step_mv | 6.9700000000e-01 |
-| kick_carried_mv | 1.9915172100e+00 |
-| i_active_ua | 2.8784160000e+01 |
-| i_pd_na | 7.0185120000e-02 |
+| tau_ns | 2.8676145333e+01 |
+| gain | 1.9856061224e+00 |
+| pedestal_mv | -2.700000000e-02 |
+| hold_droop_45us_mv | 1.4000000000e-02 |
+| hold_droop_450us_mv | 1.4800000000e-01 |
+| kick_hold_mv | 3.5365000000e+01 |
+| kick_difference_mv | 5.9980038100e+00 |
+| kick_hold_step_mv | 2.5000000000e-02 |
+| kick_carried_mv | 2.2935821000e-01 |
+| i_active_ua | 3.2615410000e+01 |
+| i_pd_na | 7.1266670000e-02 |
 | large_droop_mv | 3.5043100000e+02 |
-| sat_margin_min_mv | 1.8078710000e+02 |
-| gain_start | 1.9835765172e+00 |
-| gain_end | 1.9759228923e+00 |
-| gain_error_pct | 3.8584974331e-01 |
+| sat_margin_min_mv | 1.8090550000e+02 |
+| gain_start | 1.9859270829e+00 |
+| gain_end | 1.9791992076e+00 |
+| gain_error_pct | 3.3877756165e-01 |
 
-- row monitor_mim_stress, met on the schematic: 2.484498 V (at most 5) at ss_rc_low
-- row monitor_hold_droop, met on the schematic: 0.022 mV (at most 1) at ss_rc_low
-- row monitor_tail_headroom, met on the schematic: 0.5966626 V (at least 0.3) at ss_rc_low
-- row monitor_saturation_margin, met on the schematic: 180.7871 mV (at least 50) at ss_rc_low
-- row monitor_gain_error, met on the schematic: 0.3858497 % (at most 5) at ss_rc_low
-- row monitor_pd_current, met on the schematic: 0.07018512 nA (at most 70) at ss_rc_low
+- row monitor_mim_stress, met on the schematic: 2.48441 V (at most 5) at ss_rc_low
+- row monitor_hold_droop, met on the schematic: 0.148 mV (at most 1) at ss_rc_low
+- row monitor_tail_headroom, met on the schematic: 0.587735 V (at least 0.3) at ss_rc_low
+- row monitor_saturation_margin, met on the schematic: 180.9055 mV (at least 50) at ss_rc_low
+- row monitor_gain_error, met on the schematic: 0.3387776 % (at most 5) at ss_rc_low
+- row monitor_pd_current, met on the schematic: 0.07126667 nA (at most 70) at ss_rc_low
 
 ## monitor-ff_rc_high
 
@@ -858,29 +953,29 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| tau_ns | 5.2012924354e+01 |
-| gain | 1.9668995918e+00 |
+| tau_ns | 4.6606312081e+01 |
+| gain | 1.9690902041e+00 |
 | pedestal_mv | -2.700000000e-02 |
-| hold_droop_45us_mv | 4.7000000000e-02 |
-| hold_droop_450us_mv | 5.6000000000e-02 |
-| kick_hold_mv | 1.8946000000e+01 |
-| kick_difference_mv | 4.7747464900e+00 |
-| kick_hold_step_mv | 8.7200000000e-01 |
-| kick_carried_mv | 2.0594254900e+00 |
-| i_active_ua | 2.9263730000e+01 |
-| i_pd_na | 5.2452630000e+00 |
+| hold_droop_45us_mv | 3.9999999999e-03 |
+| hold_droop_450us_mv | 4.7000000000e-02 |
+| kick_hold_mv | 2.0952000000e+01 |
+| kick_difference_mv | 3.5428324200e+00 |
+| kick_hold_step_mv | 1.1000000000e-02 |
+| kick_carried_mv | 1.2624302000e-01 |
+| i_active_ua | 3.3152180000e+01 |
+| i_pd_na | 5.2440420000e+00 |
 | large_droop_mv | 3.5042900000e+02 |
-| sat_margin_min_mv | 1.8251420000e+02 |
-| gain_start | 1.9661320431e+00 |
-| gain_end | 1.9664000000e+00 |
-| gain_error_pct | 1.3628630665e-02 |
+| sat_margin_min_mv | 1.8464140000e+02 |
+| gain_start | 1.9682768867e+00 |
+| gain_end | 1.9687619048e+00 |
+| gain_error_pct | 2.4641757804e-02 |
 
-- row monitor_mim_stress, met on the schematic: 2.549186 V (at most 5) at ff_rc_high
-- row monitor_hold_droop, met on the schematic: 0.056 mV (at most 1) at ff_rc_high
-- row monitor_tail_headroom, met on the schematic: 1.271557 V (at least 0.3) at ff_rc_high
-- row monitor_saturation_margin, met on the schematic: 182.5142 mV (at least 50) at ff_rc_high
-- row monitor_gain_error, met on the schematic: 0.01362863 % (at most 5) at ff_rc_high
-- row monitor_pd_current, met on the schematic: 5.245263 nA (at most 70) at ff_rc_high
+- row monitor_mim_stress, met on the schematic: 2.549005 V (at most 5) at ff_rc_high
+- row monitor_hold_droop, met on the schematic: 0.047 mV (at most 1) at ff_rc_high
+- row monitor_tail_headroom, met on the schematic: 1.261265 V (at least 0.3) at ff_rc_high
+- row monitor_saturation_margin, met on the schematic: 184.6414 mV (at least 50) at ff_rc_high
+- row monitor_gain_error, met on the schematic: 0.02464176 % (at most 5) at ff_rc_high
+- row monitor_pd_current, met on the schematic: 5.244042 nA (at most 70) at ff_rc_high
 
 ## monitor_loop-slow_vcs55
 
@@ -888,16 +983,16 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| pmopen | 6.2198400000e+01 |
-| ugfopen | 3.8556450000e+00 |
-| pmhold | 7.3401000000e+01 |
-| ugfhold | 3.1456750000e+00 |
-| pm_deg | 6.2198400000e+01 |
-| ugf_mhz | 3.8556450000e+00 |
-| tau_ns | 4.0688500711e+01 |
+| pmopen | 6.1715200000e+01 |
+| ugfopen | 4.2519390000e+00 |
+| pmhold | 7.2583600000e+01 |
+| ugfhold | 3.5260290000e+00 |
+| pm_deg | 6.1715200000e+01 |
+| ugf_mhz | 4.2519390000e+00 |
+| tau_ns | 3.5876833686e+01 |
 
-- row monitor_phase_margin, met on the schematic: 62.1984 deg (at least 50) at slow_vcs55
-- row monitor_time_constant, met on the schematic: 40.6885 ns (at most 50) at slow_vcs55
+- row monitor_phase_margin, met on the schematic: 61.7152 deg (at least 50) at slow_vcs55
+- row monitor_time_constant, met on the schematic: 35.87683 ns (at most 50) at slow_vcs55
 
 ## monitor_loop-fast_162_vcs45
 
@@ -905,16 +1000,16 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| pmopen | 6.3709700000e+01 |
-| ugfopen | 4.3017580000e+00 |
-| pmhold | 7.2723700000e+01 |
-| ugfhold | 3.0787670000e+00 |
-| pm_deg | 6.3709700000e+01 |
-| ugf_mhz | 4.3017580000e+00 |
-| tau_ns | 4.0389129040e+01 |
+| pmopen | 6.3222300000e+01 |
+| ugfopen | 4.7357750000e+00 |
+| pmhold | 7.2467000000e+01 |
+| ugfhold | 3.4001820000e+00 |
+| pm_deg | 6.3222300000e+01 |
+| ugf_mhz | 4.7357750000e+00 |
+| tau_ns | 3.6110188108e+01 |
 
-- row monitor_phase_margin, met on the schematic: 63.7097 deg (at least 50) at fast_162_vcs45
-- row monitor_time_constant, met on the schematic: 40.38913 ns (at most 50) at fast_162_vcs45
+- row monitor_phase_margin, met on the schematic: 63.2223 deg (at least 50) at fast_162_vcs45
+- row monitor_time_constant, met on the schematic: 36.11019 ns (at most 50) at fast_162_vcs45
 
 ## monitor_loop-fast_162_vcs55
 
@@ -922,16 +1017,16 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| pmopen | 6.3709700000e+01 |
-| ugfopen | 4.3017580000e+00 |
-| pmhold | 7.2723700000e+01 |
-| ugfhold | 3.0787670000e+00 |
-| pm_deg | 6.3709700000e+01 |
-| ugf_mhz | 4.3017580000e+00 |
-| tau_ns | 4.0389129040e+01 |
+| pmopen | 6.3222300000e+01 |
+| ugfopen | 4.7357750000e+00 |
+| pmhold | 7.2467000000e+01 |
+| ugfhold | 3.4001820000e+00 |
+| pm_deg | 6.3222300000e+01 |
+| ugf_mhz | 4.7357750000e+00 |
+| tau_ns | 3.6110188108e+01 |
 
-- row monitor_phase_margin, met on the schematic: 63.7097 deg (at least 50) at fast_162_vcs55
-- row monitor_time_constant, met on the schematic: 40.38913 ns (at most 50) at fast_162_vcs55
+- row monitor_phase_margin, met on the schematic: 63.2223 deg (at least 50) at fast_162_vcs55
+- row monitor_time_constant, met on the schematic: 36.11019 ns (at most 50) at fast_162_vcs55
 
 ## monitor_loop-ss_rc_low
 
@@ -939,111 +1034,103 @@ Miss: no figure was printed
 
 | Figure | Value |
 |---|---|
-| pmopen | 6.1856900000e+01 |
-| ugfopen | 4.8895940000e+00 |
-| pmhold | 7.3157000000e+01 |
-| ugfhold | 3.9853720000e+00 |
-| pm_deg | 6.1856900000e+01 |
-| ugf_mhz | 4.8895940000e+00 |
-| tau_ns | 3.1816150339e+01 |
+| pmopen | 6.1313100000e+01 |
+| ugfopen | 5.3955360000e+00 |
+| pmhold | 7.2290700000e+01 |
+| ugfhold | 4.4684240000e+00 |
+| pm_deg | 6.1313100000e+01 |
+| ugf_mhz | 5.3955360000e+00 |
+| tau_ns | 2.7906822131e+01 |
 
-- row monitor_phase_margin, met on the schematic: 61.8569 deg (at least 50) at ss_rc_low
-- row monitor_time_constant, met on the schematic: 31.81615 ns (at most 50) at ss_rc_low
+- row monitor_phase_margin, met on the schematic: 61.3131 deg (at least 50) at ss_rc_low
+- row monitor_time_constant, met on the schematic: 27.90682 ns (at most 50) at ss_rc_low
 
 ## monitor_loop-ff_rc_high
 
     signoff sim sweeps/crossings.toml monitor_loop --out /work/main/build/runs/monitor_loop-ff_rc_high -j 1 --corner ff_rc_high
 
-Miss: signoff sim exited with an error (child process exited abnormally)
-
 | Figure | Value |
 |---|---|
-| pmopen | 6.5044200000e+01 |
-| ugfopen | 3.5848960000e+00 |
-| pmhold | 7.3028800000e+01 |
-| ugfhold | 2.5185520000e+00 |
-| pm_deg | 6.5044200000e+01 |
-| ugf_mhz | 3.5848960000e+00 |
-| tau_ns | 5.0775491626e+01 |
+| pmopen | 6.4642100000e+01 |
+| ugfopen | 3.9185360000e+00 |
+| pmhold | 7.2800500000e+01 |
+| ugfhold | 2.7548270000e+00 |
+| pm_deg | 6.4642100000e+01 |
+| ugf_mhz | 3.9185360000e+00 |
+| tau_ns | 4.6116600004e+01 |
 
-- row monitor_phase_margin, met on the schematic: 65.0442 deg (at least 50) at ff_rc_high
-- row monitor_time_constant, missed on the schematic: 50.77549 ns (at most 50) at ff_rc_high
+- row monitor_phase_margin, met on the schematic: 64.6421 deg (at least 50) at ff_rc_high
+- row monitor_time_constant, met on the schematic: 46.1166 ns (at most 50) at ff_rc_high
 
 ## offset-slow_vcs55
 
-    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-slow_vcs55 -j 1 --corner slow_vcs55 --at vcs=5.5 --samples 3
-
-Miss: signoff sim exited with an error (child process exited abnormally)
+    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-slow_vcs55 -j 1 --corner slow_vcs55 --at vcs=5.5
 
 | Figure | Value |
 |---|---|
-| systematic_mv | -1.226000000e+00 |
-| offset_mv | 3.9200000000e+00 |
-| residual_mv | 3.9200000000e+00 |
+| systematic_mv | -1.060000000e-01 |
+| offset_mv | 0.0000000000e+00 |
+| residual_mv | 0.0000000000e+00 |
 
-- row residual_offset, met on the schematic: 3.92 mV (at most 25) at slow_vcs55 vcs=5.5 sample 1; 3 values from 1.68 to 3.92
-- row monitor_offset_3sigma, missed on the schematic: -12.67465 mV (at least -12, at most 12) at slow_vcs55 vcs=5.5, 3sigma of 3 samples; 2 values from -12.675 to 11.555, 1 outside
-- row comparator_kickback, measured on the schematic: -1.226 mV (no limit) at slow_vcs55 vcs=5.5
+- row residual_offset, met on the schematic: 4.48 mV (at most 25) at slow_vcs55 vcs=5.5 sample 6; 30 values from 0 to 4.48
+- row monitor_offset_3sigma, met on the schematic: 6.522269 mV (at least -12, at most 12) at slow_vcs55 vcs=5.5, 3sigma of 30 samples; 2 values from -5.8132 to 6.5223
+- row comparator_kickback, measured on the schematic: -0.106 mV (no limit) at slow_vcs55 vcs=5.5
 
 ## offset-fast_162_vcs45
 
-    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-fast_162_vcs45 -j 1 --corner fast_162_vcs45 --at vcs=4.5 --samples 3
-
-Miss: signoff sim exited with an error (child process exited abnormally)
+    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-fast_162_vcs45 -j 1 --corner fast_162_vcs45 --at vcs=4.5
 
 | Figure | Value |
 |---|---|
-| systematic_mv | -1.786000000e+00 |
-| offset_mv | 3.9200000000e+00 |
-| residual_mv | 3.9200000000e+00 |
+| systematic_mv | 4.5200000000e-01 |
+| offset_mv | -5.600000000e-01 |
+| residual_mv | 5.6000000000e-01 |
 
-- row residual_offset, met on the schematic: 3.92 mV (at most 25) at fast_162_vcs45 vcs=4.5 sample 1; 3 values from 1.682 to 3.92
-- row monitor_offset_3sigma, missed on the schematic: -12.67615 mV (at least -12, at most 12) at fast_162_vcs45 vcs=4.5, 3sigma of 3 samples; 2 values from -12.676 to 11.555, 1 outside
-- row comparator_kickback, measured on the schematic: -1.786 mV (no limit) at fast_162_vcs45 vcs=4.5
+- row residual_offset, met on the schematic: 5.04 mV (at most 25) at fast_162_vcs45 vcs=4.5 sample 6; 30 values from 0 to 5.04
+- row monitor_offset_3sigma, met on the schematic: -6.560238 mV (at least -12, at most 12) at fast_162_vcs45 vcs=4.5, 3sigma of 30 samples; 2 values from -6.5602 to 6.4486
+- row comparator_kickback, measured on the schematic: 0.452 mV (no limit) at fast_162_vcs45 vcs=4.5
 
 ## offset-fast_162_vcs55
 
-    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-fast_162_vcs55 -j 1 --corner fast_162_vcs55 --at vcs=5.5 --samples 3
-
-Miss: signoff sim exited with an error (child process exited abnormally)
+    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-fast_162_vcs55 -j 1 --corner fast_162_vcs55 --at vcs=5.5
 
 | Figure | Value |
 |---|---|
-| systematic_mv | -1.784000000e+00 |
-| offset_mv | 3.9200000000e+00 |
-| residual_mv | 3.9200000000e+00 |
+| systematic_mv | 4.5400000000e-01 |
+| offset_mv | -5.620000000e-01 |
+| residual_mv | 5.6200000000e-01 |
 
-- row residual_offset, met on the schematic: 3.922 mV (at most 25) at fast_162_vcs55 vcs=5.5 sample 1; 3 values from 1.684 to 3.922
-- row monitor_offset_3sigma, missed on the schematic: -12.68081 mV (at least -12, at most 12) at fast_162_vcs55 vcs=5.5, 3sigma of 3 samples; 2 values from -12.681 to 11.557, 1 outside
-- row comparator_kickback, measured on the schematic: -1.784 mV (no limit) at fast_162_vcs55 vcs=5.5
+- row residual_offset, met on the schematic: 5.04 mV (at most 25) at fast_162_vcs55 vcs=5.5 sample 6; 30 values from 0.002 to 5.04
+- row monitor_offset_3sigma, met on the schematic: -6.660257 mV (at least -12, at most 12) at fast_162_vcs55 vcs=5.5, 3sigma of 30 samples; 2 values from -6.6603 to 6.5099
+- row comparator_kickback, measured on the schematic: 0.454 mV (no limit) at fast_162_vcs55 vcs=5.5
 
 ## offset-ss_rc_low
 
-    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-ss_rc_low -j 1 --corner ss_rc_low --at vcs=4.5 --samples 3
+    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-ss_rc_low -j 1 --corner ss_rc_low --at vcs=4.5
 
 | Figure | Value |
 |---|---|
-| systematic_mv | -1.786000000e+00 |
-| offset_mv | 3.9220000000e+00 |
-| residual_mv | 3.9220000000e+00 |
+| systematic_mv | -1.040000000e-01 |
+| offset_mv | 0.0000000000e+00 |
+| residual_mv | 0.0000000000e+00 |
 
-- row residual_offset, met on the schematic: 3.922 mV (at most 25) at ss_rc_low vcs=4.5 sample 3; 3 values from 1.682 to 3.922
-- row monitor_offset_3sigma, met on the schematic: -11.81628 mV (at least -12, at most 12) at ss_rc_low vcs=4.5, 3sigma of 3 samples; 2 values from -11.816 to 11.068
-- row comparator_kickback, measured on the schematic: -1.786 mV (no limit) at ss_rc_low vcs=4.5
+- row residual_offset, met on the schematic: 4.48 mV (at most 25) at ss_rc_low vcs=4.5 sample 6; 30 values from 0 to 4.48
+- row monitor_offset_3sigma, met on the schematic: 6.328094 mV (at least -12, at most 12) at ss_rc_low vcs=4.5, 3sigma of 30 samples; 2 values from -5.6961 to 6.3281
+- row comparator_kickback, measured on the schematic: -0.104 mV (no limit) at ss_rc_low vcs=4.5
 
 ## offset-ff_rc_high
 
-    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-ff_rc_high -j 1 --corner ff_rc_high --at vcs=5.5 --samples 3
+    signoff sim sweeps/crossings.toml offset --out /work/main/build/runs/offset-ff_rc_high -j 1 --corner ff_rc_high --at vcs=5.5
 
 | Figure | Value |
 |---|---|
-| systematic_mv | -1.788000000e+00 |
-| offset_mv | 3.9200000000e+00 |
-| residual_mv | 3.9200000000e+00 |
+| systematic_mv | 4.5200000000e-01 |
+| offset_mv | -1.120000000e+00 |
+| residual_mv | 1.1200000000e+00 |
 
-- row residual_offset, met on the schematic: 3.92 mV (at most 25) at ff_rc_high vcs=5.5 sample 3; 3 values from 1.68 to 3.92
-- row monitor_offset_3sigma, met on the schematic: -11.80886 mV (at least -12, at most 12) at ff_rc_high vcs=5.5, 3sigma of 3 samples; 2 values from -11.809 to 11.062
-- row comparator_kickback, measured on the schematic: -1.788 mV (no limit) at ff_rc_high vcs=5.5
+- row residual_offset, met on the schematic: 4.48 mV (at most 25) at ff_rc_high vcs=5.5 sample 26; 30 values from 0 to 4.48
+- row monitor_offset_3sigma, met on the schematic: -6.289357 mV (at least -12, at most 12) at ff_rc_high vcs=5.5, 3sigma of 30 samples; 2 values from -6.2894 to 5.9162
+- row comparator_kickback, measured on the schematic: 0.452 mV (no limit) at ff_rc_high vcs=5.5
 
 ## pd-slow_vcs55
 
@@ -1051,15 +1138,15 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_pd_na | 1.3633340000e+00 |
-| i_vdd_na | 3.0543500000e-01 |
-| i_vcs_na | 1.0578990000e+00 |
+| i_pd_na | 1.3655273000e+00 |
+| i_vdd_na | 3.0763830000e-01 |
+| i_vcs_na | 1.0578890000e+00 |
 | mim_pd_v | 1.9400000000e+00 |
-| mim_rail_off_v | 2.4834920000e+00 |
-| mim_max_v | 2.4834920000e+00 |
+| mim_rail_off_v | 2.4834890000e+00 |
+| mim_max_v | 2.4834890000e+00 |
 
-- row pd_current, met on the schematic: 1.363334 nA (at most 500) at slow_vcs55
-- row mim_stress_pd, met on the schematic: 2.483492 V (at most 5) at slow_vcs55
+- row pd_current, met on the schematic: 1.365527 nA (at most 500) at slow_vcs55
+- row mim_stress_pd, met on the schematic: 2.483489 V (at most 5) at slow_vcs55
 
 ## pd-fast_162_vcs45
 
@@ -1067,15 +1154,15 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_pd_na | 9.7273626700e+01 |
-| i_vdd_na | 9.6356360000e+01 |
-| i_vcs_na | 9.1726670000e-01 |
+| i_pd_na | 9.7276742000e+01 |
+| i_vdd_na | 9.6359480000e+01 |
+| i_vcs_na | 9.1726200000e-01 |
 | mim_pd_v | 1.6200000000e+00 |
-| mim_rail_off_v | 2.0563690000e+00 |
-| mim_max_v | 2.0563690000e+00 |
+| mim_rail_off_v | 2.0564110000e+00 |
+| mim_max_v | 2.0564110000e+00 |
 
-- row pd_current, met on the schematic: 97.27363 nA (at most 500) at fast_162_vcs45
-- row mim_stress_pd, met on the schematic: 2.056369 V (at most 5) at fast_162_vcs45
+- row pd_current, met on the schematic: 97.27674 nA (at most 500) at fast_162_vcs45
+- row mim_stress_pd, met on the schematic: 2.056411 V (at most 5) at fast_162_vcs45
 
 ## pd-fast_162_vcs55
 
@@ -1083,15 +1170,15 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_pd_na | 9.9194917000e+01 |
-| i_vdd_na | 9.6356360000e+01 |
-| i_vcs_na | 2.8385570000e+00 |
+| i_pd_na | 9.9198032000e+01 |
+| i_vdd_na | 9.6359480000e+01 |
+| i_vcs_na | 2.8385520000e+00 |
 | mim_pd_v | 1.9400000000e+00 |
-| mim_rail_off_v | 2.5563690000e+00 |
-| mim_max_v | 2.5563690000e+00 |
+| mim_rail_off_v | 2.5564110000e+00 |
+| mim_max_v | 2.5564110000e+00 |
 
-- row pd_current, met on the schematic: 99.19492 nA (at most 500) at fast_162_vcs55
-- row mim_stress_pd, met on the schematic: 2.556369 V (at most 5) at fast_162_vcs55
+- row pd_current, met on the schematic: 99.19803 nA (at most 500) at fast_162_vcs55
+- row mim_stress_pd, met on the schematic: 2.556411 V (at most 5) at fast_162_vcs55
 
 ## pd-ss_rc_low
 
@@ -1099,15 +1186,15 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_pd_na | 4.0840350000e-01 |
-| i_vdd_na | 3.0543700000e-01 |
-| i_vcs_na | 1.0296650000e-01 |
+| i_pd_na | 4.1060380000e-01 |
+| i_vdd_na | 3.0763870000e-01 |
+| i_vcs_na | 1.0296510000e-01 |
 | mim_pd_v | 1.6200000000e+00 |
-| mim_rail_off_v | 1.9880630000e+00 |
-| mim_max_v | 1.9880630000e+00 |
+| mim_rail_off_v | 1.9880570000e+00 |
+| mim_max_v | 1.9880570000e+00 |
 
-- row pd_current, met on the schematic: 0.4084035 nA (at most 500) at ss_rc_low
-- row mim_stress_pd, met on the schematic: 1.988063 V (at most 5) at ss_rc_low
+- row pd_current, met on the schematic: 0.4106038 nA (at most 500) at ss_rc_low
+- row mim_stress_pd, met on the schematic: 1.988057 V (at most 5) at ss_rc_low
 
 ## pd-ff_rc_high
 
@@ -1115,15 +1202,15 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_pd_na | 2.0131688000e+02 |
-| i_vdd_na | 1.9847830000e+02 |
-| i_vcs_na | 2.8385800000e+00 |
+| i_pd_na | 2.0131528500e+02 |
+| i_vdd_na | 1.9847670000e+02 |
+| i_vcs_na | 2.8385850000e+00 |
 | mim_pd_v | 1.9800000000e+00 |
-| mim_rail_off_v | 2.5511510000e+00 |
-| mim_max_v | 2.5511510000e+00 |
+| mim_rail_off_v | 2.5512030000e+00 |
+| mim_max_v | 2.5512030000e+00 |
 
-- row pd_current, met on the schematic: 201.3169 nA (at most 500) at ff_rc_high
-- row mim_stress_pd, met on the schematic: 2.551151 V (at most 5) at ff_rc_high
+- row pd_current, met on the schematic: 201.3153 nA (at most 500) at ff_rc_high
+- row mim_stress_pd, met on the schematic: 2.551203 V (at most 5) at ff_rc_high
 
 ## active-slow_vcs55
 
@@ -1131,12 +1218,12 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_active_ua | 9.4574020000e+01 |
-| i_vdd_ua | 9.4573420000e+01 |
-| i_vcs_extra_ua | 5.9999999999e-04 |
+| i_active_ua | 9.7532030000e+01 |
+| i_vdd_ua | 9.7531530000e+01 |
+| i_vcs_extra_ua | 4.9999999995e-04 |
 | i_stim_ua | 6.3700830000e+02 |
 
-- row active_current, met on the schematic: 94.57402 uA (at most 160) at slow_vcs55
+- row active_current, met on the schematic: 97.53203 uA (at most 160) at slow_vcs55
 
 ## active-fast_162_vcs45
 
@@ -1144,12 +1231,12 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_active_ua | 1.2237690000e+02 |
-| i_vdd_ua | 1.2237180000e+02 |
-| i_vcs_extra_ua | 5.1000000000e-03 |
+| i_active_ua | 1.2680840000e+02 |
+| i_vdd_ua | 1.2680320000e+02 |
+| i_vcs_extra_ua | 5.2000000000e-03 |
 | i_stim_ua | 7.9343480000e+02 |
 
-- row active_current, met on the schematic: 122.3769 uA (at most 160) at fast_162_vcs45
+- row active_current, met on the schematic: 126.8084 uA (at most 160) at fast_162_vcs45
 
 ## active-fast_162_vcs55
 
@@ -1157,12 +1244,12 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_active_ua | 1.2238240000e+02 |
-| i_vdd_ua | 1.2237180000e+02 |
-| i_vcs_extra_ua | 1.0600000000e-02 |
+| i_active_ua | 1.2681380000e+02 |
+| i_vdd_ua | 1.2680310000e+02 |
+| i_vcs_extra_ua | 1.0700000000e-02 |
 | i_stim_ua | 8.0281420000e+02 |
 
-- row active_current, met on the schematic: 122.3824 uA (at most 160) at fast_162_vcs55
+- row active_current, met on the schematic: 126.8138 uA (at most 160) at fast_162_vcs55
 
 ## active-ss_rc_low
 
@@ -1170,12 +1257,12 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_active_ua | 1.2434750000e+02 |
-| i_vdd_ua | 1.2434660000e+02 |
-| i_vcs_extra_ua | 8.9999999987e-04 |
+| i_active_ua | 1.2791780000e+02 |
+| i_vdd_ua | 1.2791680000e+02 |
+| i_vcs_extra_ua | 9.9999999991e-04 |
 | i_stim_ua | 8.3256080000e+02 |
 
-- row active_current, met on the schematic: 124.3475 uA (at most 160) at ss_rc_low
+- row active_current, met on the schematic: 127.9178 uA (at most 160) at ss_rc_low
 
 ## active-ff_rc_high
 
@@ -1183,10 +1270,60 @@ Miss: signoff sim exited with an error (child process exited abnormally)
 
 | Figure | Value |
 |---|---|
-| i_active_ua | 9.4208800000e+01 |
-| i_vdd_ua | 9.4190700000e+01 |
-| i_vcs_extra_ua | 1.8100000000e-02 |
+| i_active_ua | 9.7605730000e+01 |
+| i_vdd_ua | 9.7587830000e+01 |
+| i_vcs_extra_ua | 1.7900000000e-02 |
 | i_stim_ua | 6.0945210000e+02 |
 
-- row active_current, met on the schematic: 94.2088 uA (at most 160) at ff_rc_high
+- row active_current, met on the schematic: 97.60573 uA (at most 160) at ff_rc_high
+
+## comparator-slow_vcs55
+
+    signoff sim sweeps/crossings.toml comparator --out /work/main/build/runs/comparator-slow_vcs55 -j 1 --corner slow_vcs55
+
+Miss: no figure was printed
+
+- row comparator_glitches, met on the schematic: 0 (at most 0) at slow_vcs55
+- row comparator_wrong, met on the schematic: 0 (at most 0) at slow_vcs55
+- row comparator_decision_time, measured on the schematic: 14.2133 ns (no limit) at slow_vcs55
+
+## comparator-fast_162_vcs45
+
+    signoff sim sweeps/crossings.toml comparator --out /work/main/build/runs/comparator-fast_162_vcs45 -j 1 --corner fast_162_vcs45
+
+Miss: no figure was printed
+
+- row comparator_glitches, met on the schematic: 0 (at most 0) at fast_162_vcs45
+- row comparator_wrong, met on the schematic: 0 (at most 0) at fast_162_vcs45
+- row comparator_decision_time, measured on the schematic: 8.1407 ns (no limit) at fast_162_vcs45
+
+## comparator-fast_162_vcs55
+
+    signoff sim sweeps/crossings.toml comparator --out /work/main/build/runs/comparator-fast_162_vcs55 -j 1 --corner fast_162_vcs55
+
+Miss: no figure was printed
+
+- row comparator_glitches, met on the schematic: 0 (at most 0) at fast_162_vcs55
+- row comparator_wrong, met on the schematic: 0 (at most 0) at fast_162_vcs55
+- row comparator_decision_time, measured on the schematic: 8.1407 ns (no limit) at fast_162_vcs55
+
+## comparator-ss_rc_low
+
+    signoff sim sweeps/crossings.toml comparator --out /work/main/build/runs/comparator-ss_rc_low -j 1 --corner ss_rc_low
+
+Miss: no figure was printed
+
+- row comparator_glitches, met on the schematic: 0 (at most 0) at ss_rc_low
+- row comparator_wrong, met on the schematic: 0 (at most 0) at ss_rc_low
+- row comparator_decision_time, measured on the schematic: 14.3295 ns (no limit) at ss_rc_low
+
+## comparator-ff_rc_high
+
+    signoff sim sweeps/crossings.toml comparator --out /work/main/build/runs/comparator-ff_rc_high -j 1 --corner ff_rc_high
+
+Miss: no figure was printed
+
+- row comparator_glitches, met on the schematic: 0 (at most 0) at ff_rc_high
+- row comparator_wrong, met on the schematic: 0 (at most 0) at ff_rc_high
+- row comparator_decision_time, measured on the schematic: 7.2243 ns (no limit) at ff_rc_high
 
